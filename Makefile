@@ -1,0 +1,51 @@
+# Dunsar: netlists, benches, sign-off and tests.
+#   make netlists                 xschem leaves -> build/cells/NAME.spice
+#   make bench BENCH=conversion CORNER=tt    one bench at one corner (signoff sim)
+#   make tone                     a 128-sample near-Nyquist tone through the chain at typical
+#   make pytest                   the Python tests
+#   make signoff                  the whole sign-off (many minutes)
+#   make test                     netlists, Python tests and the whole sign-off: what CI runs
+SHELL   := /bin/bash
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python3
+# the benches' post scripts run `python3`: the project's environment comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+CONFIG  := signoff/dunsar.toml
+BENCH   ?= conversion
+CORNER  ?= tt
+CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
+
+.PHONY: netlists bench tone pytest signoff test clean
+
+# Python environment for the post scripts, the model and the tests
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
+
+netlists: $(NETLISTS)
+
+build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+bench: netlists $(VENV)/.done
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+tone: netlists $(VENV)/.done
+	signoff sim $(CONFIG) tone --corner tt
+
+pytest: $(VENV)/.done
+	$(PYTHON) -m pytest -q model/tests
+
+signoff: netlists $(VENV)/.done
+	signoff run $(CONFIG)
+
+test: netlists pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* dunsar_comppair: the two alternating StrongARM comparators of the Dunsar channel and their ready detection.
+* A decides on clk_a, B on clk_b (one decides while the other resets); both see the CDAC top plates inp/inn
+* and the shared cal. rdy = outp OR outn = NOT(NOR(outp, outn)); the comparator's outputs are one-hot
+* (design review R4), so ready rises only once one rail has won.
+* Trim: code c on trim_x[5:0] raises that comparator's trip point; see cells/dunsar_comp.sch.
+* Leaves: dunsar_comp, dunsar_nor2, dunsar_inv (supplied by the deck or signoff, not included here).
+.subckt dunsar_comppair inp inn clk_a clk_b cal
++ trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0]
++ trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1] trim_b[0]
++ a_p a_n b_p b_n rdy_a rdy_b vdd vss
+* comparator A (odd decisions 1, 3, 5, 7, 9)
+xca inp inn clk_a cal a_p a_n trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0] vdd vss dunsar_comp
+* comparator B (even decisions 2, 4, 6, 8)
+xcb inp inn clk_b cal b_p b_n trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1] trim_b[0] vdd vss dunsar_comp
+* ready A: one NOR2 on the two rails (a light load on the comparator outputs), an inverter to drive the sequencer
+xra_n a_p a_n rdyb_a vdd vss dunsar_nor2
+xra_i rdyb_a rdy_a vdd vss dunsar_inv
+* ready B
+xrb_n b_p b_n rdyb_b vdd vss dunsar_nor2
+xrb_i rdyb_b rdy_b vdd vss dunsar_inv
+.ends dunsar_comppair
