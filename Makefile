@@ -1,5 +1,6 @@
 # Dunsar: netlists, benches, sign-off and tests.
 #   make netlists                 xschem leaves -> build/cells/NAME.spice
+#   make schematics               rerun cells/gen/ to rewrite cells/*.sch and cells/*.sym
 #   make bench BENCH=conversion CORNER=tt    one bench at one corner (signoff sim)
 #   make tone                     a 128-sample near-Nyquist tone through the chain at typical
 #   make pytest                   the Python tests
@@ -18,7 +19,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 
-.PHONY: netlists bench tone pytest signoff test clean
+.PHONY: netlists schematics bench tone pytest signoff test clean
 
 # Python environment for the post scripts, the model and the tests
 $(VENV)/.done:
@@ -27,6 +28,13 @@ $(VENV)/.done:
 	touch $@
 
 netlists: $(NETLISTS)
+
+# The leaf schematics and symbols are generated: the committed cells/*.sch are what the netlists
+# come from, so `netlists` does not depend on this target.
+schematics:
+	python3 cells/gen/front.py
+	python3 cells/gen/comparator.py
+	python3 cells/gen/logic.py
 
 build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem

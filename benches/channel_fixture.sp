@@ -7,8 +7,9 @@
 .param fin={mtone/(ntone*tperiod)}
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-* bench clock: high for the 12.5 ns track at the start of each period; its falling edge samples
-vclk clk 0 pulse(0 {vdd} 0 50p 50p {ttrack-50p} {tperiod})
+* bench clock: high for the 12.5 ns track at the start of each period; its falling edge samples.
+* It starts high, so the operating point holds the SAR cleared (the register has no reset).
+vclk clk 0 pulse({vdd} 0 {ttrack-50p} 50p 50p {tperiod-ttrack-50p} {tperiod})
 * 1.2 Vpp differential full-scale tone from a 50 ohm source per side, common mode vcm
 vsp srcp 0 sin({vcm} 0.3 {fin} 0 0 20)
 vsn srcn 0 sin({vcm} -0.3 {fin} 0 0 20)

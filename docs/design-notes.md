@@ -3,3 +3,212 @@
 Each design failure met while building Dunsar: its symptom, cause and fix; and each recorded attempt
 at a missed limit (what was changed, the figure it gave, the run that gave it). Runs are named as
 `bench/corner` of `signoff sim signoff/dunsar.toml BENCH --corner CORNER`, or as the whole sign-off.
+
+## Comparator and comparator pair (dunsar_comp, dunsar_comppair; benches comparator, offset, trim)
+Each entry: symptom, cause, fix. Runs are `signoff sim signoff/dunsar.toml BENCH --corner C` on the
+schematic netlist (build/cells/dunsar_comp.spice), nominal devices unless a sample count is given.
+
+Trim polarity (stated in the schematic too): code c puts c units on xp (the inp-side integration node)
+and 63 - c on xn. A higher code slows xp and RAISES the trip point Vos; cal = 1 adds one unit on xn and
+lowers Vos by half a step. Checked by simulation: at tt, nominal, Vos(0) = -43.0 mV, Vos(31) = -0.68 mV,
+Vos(32) = +0.68 mV, Vos(63) = +43.0 mV (first cut with binary drivers, below).
+
+### 1. Trim not binary: negative step at the MSB (trim, tt)
+Symptom: Vos(32) - Vos(31) = -1.80 mV, Vos(16) - Vos(15) = +0.66 mV, other steps 1.38 mV.
+Cause: every trim line had a minimum inverter as its driver. The units couple the falling integration
+node into their line; the bit-5 line carries 32 units on the same driver as the bit-0 line carries one,
+so it bounces more and its units weigh less than 32.
+Fix: one unit-sized inverter per unit on each line (mult = 2^i on both inverters of bit i), so every line
+bounces alike. Result: every step 1.35 to 1.39 mV at tt, monotonic.
+
+### 2. Clock to ready 1.2 ns at tt (comparator, tt)
+Symptom: t_ready_100uv_ns = 1.20 at tt (budget 1.2 ns at ss_cold), first cut: input pair 4/0.3, tail 4,
+latch NMOS 2, fixed MOS cap 4/0.5 per integration node.
+Cause: the trim unit is the smallest varactor (0.42/0.15, about 0.45 fF switched), so a 1.4 mV step needs
+about 40 fF on each integration node; the small input pair integrated it in 0.42 ns, and the latch nodes
+then discharge into the same nodes (0.64 ns more).
+Fix: input pair 8/0.18, tail 8, latch NMOS 3, reset PMOS 1.5: tt 0.66 ns, ss_cold 0.92 ns at 0.1 mV. The
+lower overdrive of the wider pair also lowered the step (ff_hot 1.30, ss_cold 0.72 mV), so the fixed cap
+was cut to 4/0.3 (ff_hot 1.45, ss_cold 0.80 mV).
+
+### 3. Trim step above 1.6 mV at ff_hot (trim, all corners) - missed limit, attempts
+- Attempt 1 (first cut, as in 2): step tt 1.39, ss_cold 0.94, ss_hot 1.02, ff_hot 1.73 mV: misses 1.6
+  at ff_hot. The step follows the input pair's overdrive (low Vt, 1.98 V); ff_hot / ss_cold = 1.84.
+- Attempt 2 (input pair 8/0.18, tail 8, fixed cap 4/0.3): ff_hot 1.45, ss_cold 0.80 mV.
+- Attempt 3 (input pair 10/0.2 for offset, below): tt 1.16, ss_cold 0.77, ss_hot 1.08, ff_cold 1.20,
+  ff_hot 1.42 mV. Meets 1.6 everywhere, with 11 % left at ff_hot.
+- Attempt 4 (fixed cap 3.2/0.2, to spend that margin on range): tt 1.27, ss_cold 0.83, ss_hot 1.18,
+  ff_cold 1.32, ff_hot 1.55 mV (the design now). Extracted wiring adds integration-node cap and can only
+  lower the step.
+- Seen with mismatch (offset bench, Vos(32) - Vos(31) of 20 comparators): 0.98 to 1.50 mV at tt, 0.38 to
+  1.25 mV at ss_cold. The unit varactors' own mismatch gives the MSB transition a DNL of up to about
+  half a step; the trim_step row is nominal, but the residual rows carry it (see below).
+
+### 4. Untrimmed offset sigma about 6 mV (offset, tt, 10 samples, 20 comparators)
+Symptom: with the 8/0.18 pair, the rms of the 20 untrimmed offsets (mean of Vos(31), Vos(32)) was 6.0 mV:
+at the R8 limit, and the smallest-step corner (ss_cold, reach about 24 mV) covers only 4 sigma.
+Fix: input pair 10/0.2 (2 um2, W/L 50 keeps the current and the overdrive): rms 4.9 mV at tt and 4.8 mV
+at ss_cold over the same draws. Input capacitance (AC at 100 MHz, tt): 8.3 fF in reset, 18.5 fF once the
+latch has decided (pair in triode): under the 20 fF budget, but close to it.
+
+### 5. trim_range below 50 mV at every corner (trim) - missed limit, attempts
+The architecture expects this: 63 steps of at most 1.6 mV reach +-50 mV only while the step stays within
+1.587 to 1.6 mV, and a capacitive trim's step moves with the overdrive over the corners. The step row
+comes first.
+- Attempt 1 (first cut): tt 43.0 mV (step 1.39).
+- Attempt 2 (8/0.18 pair, fixed cap 4/0.3): ss_cold 25.0, ff_hot 44.8 mV.
+- Attempt 3 (10/0.2 pair): tt 36.1, ss_cold 23.9, ss_hot 33.8, ff_cold 37.3, ff_hot 44.0 mV.
+- Attempt 4 (fixed cap 3.2/0.2): tt 39.3, ss_cold 25.9, ss_hot 36.6, ff_cold 40.7, ff_hot 48.0 mV.
+  Open at every corner; ss_cold's reach of 25.9 mV is 5.4 sigma of the 4.8 mV untrimmed offset seen there.
+
+### Bench notes
+- comparator bench, first version: trim code 31 and cal = 0 leave a built-in offset of half a step
+  (0.68 mV at tt), so the "10 uV" input was really 0.69 mV. Fix: code 32 with cal = 1 puts 32 units on
+  each node (nominal offset zero).
+- offset and trim benches: a transient step cap of 5 ps cost 0.29 s per decision; 20 ps gives 0.12 s.
+  The trim bench bisects each code inside a 10 mV window around the previous code's Vos (10 steps,
+  9.8 uV) and fails if the result sits at a window edge: 1 minute per corner.
+
+### Results of the design as it stands (schematic, `signoff sim`, no layout)
+- comparator (nominal): both_high_ns = 0 at all five corners (largest min(outp, outn) seen: 0.32 V at
+  ss_hot). t_ready_ns (10 uV) tt 0.60, ss_cold 1.16, ss_hot 0.91, ff_cold 0.47, ff_hot 0.49;
+  t_ready_100uv_ns tt 0.53, ss_cold 0.81 (budget 1.2), ss_hot 0.65, ff_cold 0.43, ff_hot 0.44.
+- offset (10 samples each): residual_mv worst tt 0.65, ss_cold 0.38, ss_hot 0.58, ff_cold 0.66,
+  ff_hot 0.79 (limit 1.2); before_mv worst 11.3, 10.8, 11.4, 11.4, 11.7.
+- trim (nominal): step_mv tt 1.27, ss_cold 0.83, ss_hot 1.18, ff_cold 1.32, ff_hot 1.55 (limit 1.6);
+  range_mv 39.3, 25.9, 36.6, 40.7, 48.0 (row min 50: open, see 5).
+- Under mismatch the MSB transition's step (Vos(32) - Vos(31)) reached 1.67 mV in one of 20 comparators
+  at ff_hot (the nominal trim row does not see it; the residual row does, and held at 0.79 mV).
+- Not done yet: the .noise estimate (budget 0.4 mV rms); kickback onto the CDAC top plates.
+
+## Bootstrapped switch, sampler and CDAC (dunsar_bootsw, dunsar_sampler, dunsar_cdac; bench sampler)
+Runs named `bench, corner`; scratch decks under build/front (not committed).
+
+### Bootstrap switch: startup excursion of the clock booster
+- Symptom: `sampler` (scratch, tt) printed stress_v = 2.77 V, on mq1 (Vds) and mchg (Vgd) of the pump, at 0.09 ns.
+- Cause: the deck started from a DC point with the pump capacitors uncharged; the first clock edge
+  kicked q1 about vdd below its reset level.
+- Fix: the bench ramps vdd over two periods with the clock running, as at power-up; the pump then
+  charges cycle by cycle (after it: 1.47 V on those devices at tt).
+
+### Bootstrap switch: yb below vss at the rising en
+- Symptom: stress on mny (Vgd), mnpk (Vgs) and mpp (Vds) of 2.25 V at ff_cold (scratch), all at
+  the rising en; yb dipped to -0.5 V (tt).
+- Cause: when mpx joins xt to gt, xt falls by charge sharing and pulls the floating yb below vss
+  through cb; mny had already turned off (gated by enb).
+- Fix, attempts: (1) mny gated by enb2, two gates after enb, W 4: yb -0.22 V -> -0.12 V, stress 2.16 V
+  (ff_cold); (2) mnpk, mnpg at minimum W (slower pg edge), mny W 8: yb -0.10 V, 2.08 V (ff_cold).
+  Still open at ff (see below).
+
+### Bootstrap switch: gate-discharge device overstressed at the falling en
+- Symptom: mdis1 (gt to md, gate at vdd) Vds 2.11 V at tt, 2.02 V at ss_cold.
+- Cause: mdis2 pulled md to vss in ~50 ps while gt was still tied to xt and cb (mpx still on), so
+  gt lagged md by more than vdd.
+- Fix: md is driven by its own inverter (mi4, pull-down W 1) and mdis is W 8, so gt follows md down:
+  1.93 V at tt and at ss_cold. A W 0.5 pull-down gave 1.88 V at ss_cold but slowed the sampling edge
+  and cost 16 dB of THD at ff_cold (-58.8 dBc): not kept.
+
+### Open: device_stress at ff (1.98 V), three attempts, not met
+- Symptom: `sampler, ff_cold` stress_v 2.0803 V, `sampler, ff_hot` 2.0827 V (limit 1.98). At ff_cold the
+  largest is mnpk Vgs at 50.72 ns, during the supply ramp (vdd about 1.0 V while the bench's clk already
+  swings to 1.98 V; yb at -0.10 V). After the ramp (scratch, 600 ns) the largest is 2.064 V: enr overshoots
+  to 2.064 V at the falling en (mi2n Vds, mi3n Vgs); then yb at -0.05 to -0.08 V at the rising en (mny Vgd
+  2.062, mnpk Vgs 2.030); enb 2.035, md 2.044, pg 2.031, enb2 -0.072 V.
+- Cause: at ff the limit equals vdd, so every pair that sits on the two rails is at 1.98 V already and any
+  overshoot of a node past a rail, however small, exceeds it. yb dips because mpx draws gt's charge
+  (about 40 fF, from 0 V) out of cb while mny alone holds yb (I x R of mny, about 1 mA x 50 ohm).
+- Attempt 1 (scratch `ff_cold`, 600 ns, build/p4/r_a1): mnpk gated by enr2 = !enb2 (new inverter mi5), so
+  pg falls only after md has precharged gt. pg then floated at vdd between en and enr2 and was kicked to
+  2.09 V by en and by gt's rise (mpx gate-drain); mny let yb go before min held it: yb -0.15 V.
+  stress 2.142 V (mnpk, mnpg Vds). Worse.
+- Attempt 2 (build/p4/r_a1b): the bottom plate sequenced: mpp and mnpk both on enr2 (pg always driven),
+  mny on enb3 = !enr2 (lets yb go only after mpx has joined xt to gt and min holds yb on the input),
+  mi4p W 4 (md precharges gt through mdis before mpx joins). yb's dip is gone (min -0.002 V, from -0.05 V),
+  but the longer delay chain overshoots: enb2 2.164 V (mi3 skewed, n W 0.5 L 0.3, light load). stress 2.164 V.
+- Attempt 3 (build/p4/r_a2): chain balanced (mi3n L 0.15, mi5 W 1 / 0.5): enb2 2.112 V, enr2 -0.093 V,
+  pg 2.076 V. stress 2.112 V. Worse than the first cut.
+- Kept: the first cut (2.080 / 2.083 V at ff), restored exactly; attempt 3's generator and schematic are
+  scratch in build/p4/ (gen_bootsw_attempt3.py). THD was not run on attempts 1-3 (scratch, ff_cold only).
+- Left open: after yb is fixed, what remains is the Miller overshoot of every inverter output (tens of mV at
+  100 ps edges); at ff it can't be brought to zero, so the row is pending (lead).
+
+### `short` use of dunsar_bootsw: settling between the top plates (design review R2)
+- Scratch deck build/p4/short/short_body.sp: dunsar_bootsw (first cut) between two 1.6 pF plates set to
+  0.9 +/- 0.3 V each period, short high 12.5 to 50 ns, supply ramped; tau = (t at 1 % - t at 10 %) / ln 10.
+- ss_cold: tau 0.048 ns (budget 0.1 ns); 50 uV reached 0.88 ns after the edge; common mode after 0.894 V.
+  tt: tau 0.045 ns, 50 uV at 0.72 ns, common mode 0.890 V.
+
+### CDAC: full scale set by the fixed cap
+- Scratch deck build/front/cdac_body.sp: sampler + CDAC + 2 x 20 fF per side, sample vcm, then switch
+  bp[7] (60 units) and bp[0] (1 unit).
+- Fixed cap 20 units per side: LSB 4.897 mV, full scale 1.254 Vpp (tt): 1.4 % high.
+- Fixed cap 24 units per side: LSB 4.830 mV (bp[0] step; the MSB step/60 gives 4.830 too), full
+  scale 1.2364 Vpp at tt; at ss_cold LSB 4.864 mV, full scale 1.245 Vpp.
+
+## Logic cells and SAR (dunsar_inv ... dunsar_dff, dunsar_sar)
+Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitcell`, `dunsar_dff`
+(xschem, `cells/`); level `spice/dunsar_sar.spice`.
+
+### Design choices
+- Bit cell: a cross-coupled NAND pair with a metastability filter (mutual exclusion). Each rail's
+  node `x` is pulled down only while the other rail's node is high, and the hold path (own filtered
+  output) runs through the same lock-out device, so a cell can hold one rail only. The filter output
+  `f` rises only when the other node is a PMOS threshold above this one: `fp`, `fn` are never high
+  together, also while the pair is metastable (R4). Measured: both rails driven high together for
+  0.3 ns, tt, ss_cold, ff_cold: no output went high on either rail (the cell stayed empty).
+- The sequencer steps on the bit cells' valid (after the filter), not on `rdy_a`/`rdy_b`; those two
+  ports are kept as the architecture lists them and are not connected inside.
+- Comparator clocks: window `w_k = g_k and wt_k`, `wt_k = not (valid_k or clr)`; `clk_a` is the OR of
+  the odd windows, `clk_b` of the even ones. Gating the window with clr inside the bit cell keeps the
+  comparators quiet while the delay chains fall back during clear.
+- Delay unit (`dunsar_delay`): long-channel inverter plus inverter, rising edge 0.24 ns tt,
+  0.30 ns ss_cold, 0.15 ns ff_cold (chain of four, loaded by the next unit). Fire delays: 4 units
+  after decisions 1 and 2, 2 units after 3 to 8; clear: 2 units after the rising clk.
+
+### Failures met
+- **Scratch ideal comparator flipped small decisions** (scratch bench only, not the design). Symptom:
+  at tt, 5 of 14 held inputs gave codes 1 LSB off; a decision at +0.97 mV came out negative. Cause:
+  the stand-in comparator used an ngspice switch into a node with a clipped negative-resistance
+  source; at the switch's turn-off the node jumped by about -0.3 and its clip let it run away.
+  Fix: one smooth B-source current (track 10 ps while the clock is low, regenerate with
+  `2 tanh(l) - l` while high). Afterwards 14 of 14 codes equal the ideal ones at tt and ss_cold.
+- **First fire at the budget edge.** Symptom: sampling edge to first fire 1.00 ns at ss_cold
+  (budget <= 1.0 ns) with one delay unit in the path. Cause: one delay unit (0.30 ns) plus six gates.
+  Fix: out of cal the first fire follows the sampling edge through the gates only: 0.78 ns at
+  ss_cold; in cal five delay units stay (1.24 ns at ff_cold, the shortest corner, >= 1 ns for R2).
+
+### Open
+- Scratch bench, ideal comparators and an ideal DAC: with the DAC settling at 0.05 ns, 14 of 14
+  held inputs give the ideal code at tt and ss_cold, at 20 and 25 MS/s (conversion time 12.8 ns tt,
+  18.0 ns ss_cold, with a stand-in comparator of 100/150 ps regeneration). With the whole DAC slowed
+  to one 0.25 ns time constant (a pessimistic stand-in), 4 of 14 codes at tt came out 1 LSB from the
+  ideal SAR's code (none more than 1 LSB from the input): the fire delays after decisions 3 to 8
+  (2 units) assume the CDAC's small steps settle faster. To be checked on the real CDAC.
+- Real chain at tt (signoff sim conversion --corner tt --out build/signoff/sar.conversion.tt, then
+  benches/conversion_post.py run by hand on its waves, because the deck's `print ivdd ...` line
+  failed after the transient): 32 of 32 done, 0 code errors, t_conv 16.03 ns (20 MS/s) and
+  16.09 ns (25 MS/s), channel power 0.208 mW at 20 MS/s. Not yet run at ss_cold on the real chain.
+
+## Channel and its benches (dunsar_channel; benches conversion, tone, calshort)
+
+### conversion bench voided by a scalar print
+- Symptom: `conversion` at tt (first run) wrote an empty scalars file; ngspice said "vector ivdd is not
+  available", and signoff voided the run.
+- Cause: the deck printed the `.meas` results from `.control`, where they are not vectors.
+- Fix: the post script reads the `.meas` lines of run.log, and the supply and vref from the corner's
+  SIGNOFF_VDD and SIGNOFF_VREF.
+
+### A conversion took about 30 s to simulate
+- Symptom: 34 conversions at 25 MS/s, tt, took 984 s of analysis (about 29 s a conversion against the
+  architecture's 10 s), plus 28 s of netlist expansion.
+- Cause: `.tran 50p` makes 50 ps the largest step, so the 12.5 ns track and the quiet parts of each
+  conversion were walked at 50 ps (1295 steps for one conversion, 12.3 s of analysis, scratch copy of
+  that run).
+- Fix: a step limit of 300 ps (`.tran 50p tstop 0 300p`): 358 steps, 4.7 s of analysis for the same
+  conversion; the edges still set the step where the circuit switches. Gear integration was slower
+  (554 steps, 8.3 s).
+
+### Bench clock started low
+- Symptom (seen by reading the first fixture, not as a wrong code): the clock started low, so the
+  operating point held the SAR out of clear, with the register's flip-flops in no defined state.
+- Fix: the fixture's clock starts high (track), so the operating point clears the bit cells.
