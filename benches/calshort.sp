@@ -7,8 +7,9 @@
 .param mtone=15
 .param ntone=32
 .param calv={vdd}
-.param nwarm=1
-.param nconv=4
+* three warm-up periods: the bootstrap switches' charge pumps reach their level in about three
+.param nwarm=3
+.param nconv=3
 .param tstop={(nwarm+nconv)*tperiod + ttrack}
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 .include benches/channel_fixture.sp

@@ -7,9 +7,10 @@ starts from power-up), requires nine a conversion, and prints plate_diff_uv, the
 
 import numpy as np
 
-from waves import BenchError, corner_value, crossings, main, read_wrdata, run_dir, value_at
+from waves import BenchError, deck_param, corner_value, crossings, main, read_wrdata, run_dir, value_at
 
-NWARM, NCONV = 1, 4
+NWARM = deck_param("calshort.sp", "nwarm")   # warm-up periods of the deck
+NCONV = deck_param("calshort.sp", "nconv")
 NAMES = ["clk", "topp", "topn", "clk_a", "clk_b", "short"]
 
 

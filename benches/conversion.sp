@@ -9,10 +9,14 @@
 .param mtone=15
 .param ntone=32
 .param calv=0
-.param nwarm=2
+* four warm-up periods: the bootstrap switches' charge pumps reach their level in about three
+.param nwarm=4
 .param tstop={(nwarm+ntone)*tperiod + ttrack + 1n}
 .include benches/channel_fixture.sp
 
+* reltol 1e-4: the comparators' latches regenerate within a few steps; at the default 1e-3 the
+* truncation control let a decision follow the step and not the residue (design notes)
+.option reltol=1e-4
 * step limit 300 ps: the edges set the step during a conversion; wrdata is linearized at 50 ps
 .tran 50p {tstop} 0 300p
 .meas tran ivdd avg i(vdd) from={nwarm*tperiod} to={(nwarm+ntone)*tperiod}

@@ -12,10 +12,11 @@ done and none is wrong (second review, case 1): a wrong or cut conversion has no
 
 import numpy as np
 
-from waves import BenchError, corner_value, crossings, main, read_measures, read_wrdata, run_dir, value_at
+from waves import BenchError, deck_param, corner_value, crossings, main, read_measures, read_wrdata, run_dir, value_at
 from model.metrics import WEIGHTS, ideal_codes
 
-NWARM, NCONV = 2, 32
+NWARM = deck_param("conversion.sp", "nwarm")   # warm-up periods of the deck
+NCONV = deck_param("conversion.sp", "ntone")
 NAMES = ["clk", "topp", "topn", "clk_a", "done9", "done"] + [f"d{k}" for k in range(8, -1, -1)]
 
 

@@ -5,10 +5,14 @@
 .param mtone=63
 .param ntone=128
 .param calv=0
-.param nwarm=2
+* four warm-up periods: the bootstrap switches' charge pumps reach their level in about three
+.param nwarm=4
 .param tstop={(nwarm+ntone)*tperiod + ttrack + 6n}
 .include benches/channel_fixture.sp
 
+* reltol 1e-4: the comparators' latches regenerate within a few steps; at the default 1e-3 the
+* truncation control let a decision follow the step and not the residue (design notes)
+.option reltol=1e-4
 * step limit 300 ps: the edges set the step during a conversion; wrdata is linearized at 50 ps
 .tran 50p {tstop} 0 300p
 .control

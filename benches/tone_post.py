@@ -7,10 +7,11 @@ first) and prints sndr_tran_db, computed by model/metrics.py, and done_count.
 
 import numpy as np
 
-from waves import BenchError, crossings, main, read_wrdata, run_dir, value_at
+from waves import BenchError, deck_param, crossings, main, read_wrdata, run_dir, value_at
 from model.metrics import decisions_to_codes, parse_decisions, sndr_db
 
-NWARM, N, M = 2, 128, 63
+NWARM = deck_param("tone.sp", "nwarm")   # warm-up periods of the deck
+N, M = deck_param("tone.sp", "ntone"), deck_param("tone.sp", "mtone")
 NAMES = ["clk", "done"] + [f"d{k}" for k in range(8, -1, -1)]
 
 

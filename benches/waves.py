@@ -60,6 +60,16 @@ def read_measures(path: Path, names: list[str]) -> dict[str, float]:
     return {n: found[n.lower()] for n in names}
 
 
+def deck_param(deck: str, name: str) -> int:
+    """An integer .param of a bench deck (benches/NAME.sp), so a post script counts as its deck does."""
+    path = Path(__file__).resolve().parent / deck
+    for line in path.read_text().splitlines():
+        m = re.match(rf"\.param\s+{name}\s*=\s*(\d+)\s*$", line.strip())
+        if m:
+            return int(m.group(1))
+    raise BenchError(f"{path}: no integer .param {name}")
+
+
 def corner_value(name: str) -> float:
     """A corner's supply or parameter, as signoff gives it to the post script (SIGNOFF_VDD, ...)."""
     key = "SIGNOFF_" + name.upper()

@@ -9,7 +9,7 @@
 * that follows the step (4 delay units after decisions 1 and 2, 2 after 3 to 8), fires the other one.
 * The rising clk loads d and done into the register; two delay units later (>= 0.3 ns at ff_cold,
 * R7) clr clears the bit cells, which stay cleared while clk is high. In cal the DAC outputs stay 0,
-* short = cal and not clk, and the first fire waits five units (about 1 ns at ff, R2); out of cal it
+* short = cal and not clk, and the first fire waits twelve units (1.8 ns at ff_cold, R2); out of cal it
 * follows the sampling edge through six gates (0.7 ns at ss_cold).
 *
 * rdy_a, rdy_b: in the port list of the architecture, not used: the sequencer steps on the bit
@@ -37,12 +37,22 @@ xshn   cal ckb shortn vdd vss dunsar_nand2
 xsh    shortn short vdd vss dunsar_inv m=2
 
 * ---- first fire: at once after the sampling edge (the sampler's switch opens within the gates
-* of this path), five delay units in cal (about 1 ns at ff: the short settles the plates, R2)
+* of this path), twelve delay units in cal (1.8 ns at ff_cold, 2.9 ns at tt, 3.4 ns at ss_cold). In
+* the channel the plates' difference settles with a tail of about 0.19 ns at tt (the CDAC's bottom-plate
+* drivers, behind the short's own 0.045 ns): from 0.6 V it needs about 2.3 ns of short to fall below
+* 50 uV (R2; design notes, calshort)
 xf0    ckb fl0 vdd vss dunsar_delay
 xf1    fl0 fl1 vdd vss dunsar_delay
 xf2    fl1 fl2 vdd vss dunsar_delay
 xf3    fl2 fl3 vdd vss dunsar_delay
-xf4    fl3 dl vdd vss dunsar_delay
+xf4    fl3 fl4 vdd vss dunsar_delay
+xf5    fl4 fl5 vdd vss dunsar_delay
+xf6    fl5 fl6 vdd vss dunsar_delay
+xf7    fl6 fl7 vdd vss dunsar_delay
+xf8    fl7 fl8 vdd vss dunsar_delay
+xf9    fl8 fl9 vdd vss dunsar_delay
+xf10   fl9 fl10 vdd vss dunsar_delay
+xf11   fl10 dl vdd vss dunsar_delay
 xg1a   ckb calb g1s vdd vss dunsar_nand2
 xg1b   dl cal g1l vdd vss dunsar_nand2
 xg1    g1s g1l g1 vdd vss dunsar_nand2

@@ -212,3 +212,56 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
 - Symptom (seen by reading the first fixture, not as a wrong code): the clock started low, so the
   operating point held the SAR out of clear, with the register's flip-flops in no defined state.
 - Fix: the fixture's clock starts high (track), so the operating point clears the bit cells.
+
+## Wrong late decisions of the transistor channel (helper p6: comparator and SAR clocking)
+
+### A 2-LSB residue "regenerated the wrong way" at ss_cold: a time-step artefact of the channel benches
+- Symptom: `conversion`, ss_cold: code_errors 2 and 19 of 32 codes off the ideal; in conversion 12
+  comparator A's 4th fire (decision 7) saw +2.0 LSB (about 10 mV) and its latch went to a_n. `tone`, tt:
+  SNDR 42.1 dB with 1 to 2.4 LSB residuals spread over the record, no harmonic.
+- Split 1 (scratch, build/p6/rep*.sp): the recorded topp, topn and clk_a of that conversion replayed into
+  comparator A alone, same ss_cold models, same trim (code 32), cal 0: decision 7 goes to P (right), with
+  output loads of 4, 15 and 30 fF alike, and with the bench's own `.tran 50p ... 0 300p`. The output
+  loads (bit cells, ready NOR) and the comparator's sizing are not the cause.
+- Split 2 (scratch, build/p6/dcb.sp, dcbr.sp): the whole channel at ss_cold with a held DC input of
+  -0.5956 V, four conversions, A and B internals saved at every time point. With the benches' settings
+  (default reltol 1e-3, step limit 300 ps) the simulator walks each comparator decision in 130 to 200 ps
+  steps: clk_b goes 0 -> 1.06 -> 1.71 V in two steps of about 180 ps (the edge is about 50 ps) and the
+  latch separates in three or four points. Two identical conversions (same held input to 0.01 LSB) then
+  give different codes (6 and 5: decision 8 at +0.16 and +0.27 LSB went P and N). With
+  `.option reltol=1e-4` (same step limit) the steps at the edges fall to 10 to 30 ps, the two
+  conversions give the same bits and the same residues, and every decision follows the sign of its
+  residue. The "ringing" of clk_a (about +-0.1 V) in the recorded waves is drawn from these few points.
+- Cause: the conversion, tone and calshort decks integrate a regenerative latch with the accuracy of
+  a default reltol and a 300 ps step limit; the local-truncation control lets a decision be taken in a
+  few large steps, and its outcome then depends on the step, not on the residue. The comparator bench
+  (`.tran 5p`, step limit 5 ps) never shows it, which is why the comparator alone "decided right".
+- Fix: tighten the channel decks' accuracy with `.option reltol=1e-4`, the 300 ps step limit kept for
+  the quiet stretches (the lead has put it in conversion.sp, tone.sp and calshort.sp); cost seen: 4.3
+  periods in about 7 min against about 4.5 min on the scratch deck. No circuit was changed: a
+  comparator resized to win against a solver's truncation error would hide the bench's fault, not fix
+  a design one.
+- Shown on scratch copies (build/p6), not yet under signoff: the sine repro of conversion 12 with
+  reltol 1e-4: decision 7 at +2.3 LSB goes P (26 to 39 time points in each decision instead of 3 or 4).
+  The lead's ss_cold `conversion` deck of 21:24 (lead.conversion.ss_cold, nwarm 2) with only
+  `.option reltol=1e-4` added, analysed with build/repro/anaconv.py: 32 of 32 done, t_conv 22.5 ns,
+  no code more than 1 LSB off; 28 of 32 equal to the ideal code, the 4 others 1 LSB off with the held
+  input within 0.1 LSB of a code edge (the trim's half step at code 32 is about 0.15 LSB); codes SNDR
+  49.5 dB; held samples against a fitted sine 79.7 dB (59 dB at the default reltol: the default also
+  spoils the held samples). Cost: 39 min of one core against about 15 min.
+- To be confirmed under signoff with the option in the decks: `conversion` at every corner and at
+  25 MS/s, `tone` at tt, `calshort`.
+
+### calshort: top plates 143 uV apart at the first fire in cal (calshort/tt)
+- Symptom: plate_diff_uv = 143.4 at tt (limit 50), at the first fire of each conversion; the later
+  fires stay within 35 uV. The first fires' differences fell from conversion to conversion
+  (-143, +86, -85, +33 uV).
+- Cause: two. (1) The bench started from a cold operating point and measured from the second period,
+  while the bootstrap switches' charge pumps take about three periods to reach their level. (2) In the
+  channel the plates' difference decays with a tail of about 0.19 ns at tt (scratch copy of calshort,
+  fully charged pump: 6.5 mV at 1.0 ns, 0.47 mV at 1.5 ns after the sampling edge), against 0.045 ns
+  for dunsar_bootsw between two ideal 1.6 pF plates; the CDAC's bottom-plate drivers sit behind the
+  plates. With the short closing 0.34 ns after the sampling edge and the first fire five delay units
+  later (1.84 ns), 0.6 V decays only to about 100 uV.
+- Fix: the benches of the channel start with four warm-up periods (three in calshort); in cal the
+  first fire waits twelve delay units (2.9 ns at tt, 1.8 ns at ff_cold) instead of five.
