@@ -11,7 +11,7 @@
 .param nwarm=3
 .param nconv=3
 .param tstop={(nwarm+nconv)*tperiod + ttrack}
-.option reltol=1e-5 vntol=1e-8 abstol=1e-14
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14 klu
 .include benches/channel_fixture.sp
 
 .tran 20p {tstop}

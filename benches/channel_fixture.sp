@@ -1,18 +1,20 @@
 * Channel fixture, included by the channel benches (conversion, tone, calshort).
 * The deck sets: tperiod, ttrack (12.5 ns), mtone and ntone (a coherent tone of mtone cycles in ntone
-* samples), calv (0 or vdd). The trims stand at the fixed code 32 (100000) on both comparators.
+* samples), calv (0 or vdd); phase (degrees, default 20) places the tone. The trims stand at the fixed
+* code 32 (100000) on both comparators.
 .include spice/dunsar_comppair.spice
 .include spice/dunsar_sar.spice
 .include spice/dunsar_channel.spice
 .param fin={mtone/(ntone*tperiod)}
+.param phase=20
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
 * bench clock: high for the 12.5 ns track at the start of each period; its falling edge samples.
 * It starts high, so the operating point holds the SAR cleared (the register has no reset).
 vclk clk 0 pulse({vdd} 0 {ttrack-50p} 50p 50p {tperiod-ttrack-50p} {tperiod})
 * 1.2 Vpp differential full-scale tone from a 50 ohm source per side, common mode vcm
-vsp srcp 0 sin({vcm} 0.3 {fin} 0 0 20)
-vsn srcn 0 sin({vcm} -0.3 {fin} 0 0 20)
+vsp srcp 0 sin({vcm} 0.3 {fin} 0 0 {phase})
+vsn srcn 0 sin({vcm} -0.3 {fin} 0 0 {phase})
 rsp srcp vinp 50
 rsn srcn vinn 50
 vcal cal 0 {calv}

@@ -14,11 +14,10 @@
 .param tstop={(nwarm+ntone)*tperiod + ttrack + 1n}
 .include benches/channel_fixture.sp
 
-* reltol 1e-4: the comparators' latches regenerate within a few steps; at the default 1e-3 the
-* truncation control let a decision follow the step and not the residue (design notes)
-.option reltol=1e-4
-* step limit 300 ps: the edges set the step during a conversion; wrdata is linearized at 50 ps
-.tran 50p {tstop} 0 300p
+* step limit 100 ps: with 300 ps the truncation control let a latch regenerate in three or four
+* steps and a decision follow the step, not the residue (design notes); KLU solves the matrix
+.option klu
+.tran 50p {tstop} 0 100p
 .meas tran ivdd avg i(vdd) from={nwarm*tperiod} to={(nwarm+ntone)*tperiod}
 .meas tran ivref avg i(vref) from={nwarm*tperiod} to={(nwarm+ntone)*tperiod}
 .control

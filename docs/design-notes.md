@@ -248,7 +248,10 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   no code more than 1 LSB off; 28 of 32 equal to the ideal code, the 4 others 1 LSB off with the held
   input within 0.1 LSB of a code edge (the trim's half step at code 32 is about 0.15 LSB); codes SNDR
   49.5 dB; held samples against a fitted sine 79.7 dB (59 dB at the default reltol: the default also
-  spoils the held samples). Cost: 39 min of one core against about 15 min.
+  spoils the held samples). Cost: 39 min of one core against about 15 min. The same at tt (the lead's
+  tt deck of 21:41, nwarm set to 4, reltol 1e-4; benches/conversion_post.py run by hand on its waves):
+  done_count 32, code_errors 0, t_conv_ns 15.854, power_mw 0.2078; 31 of 32 equal to the ideal code,
+  the other 1 LSB off with its held input 0.01 LSB from a code edge; codes SNDR 49.0 dB. About 31 min.
 - To be confirmed under signoff with the option in the decks: `conversion` at every corner and at
   25 MS/s, `tone` at tt, `calshort`.
 
@@ -265,3 +268,17 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   later (1.84 ns), 0.6 V decays only to about 100 uV.
 - Fix: the benches of the channel start with four warm-up periods (three in calshort); in cal the
   first fire waits twelve delay units (2.9 ns at tt, 1.8 ns at ff_cold) instead of five.
+
+### The channel benches' accuracy against their run time (conversion, tone)
+- Symptom: with reltol 1e-4 and the 300 ps step limit (the fix above), `conversion` at ss_cold did not
+  finish 36 periods in 40 minutes (conversion/ss_cold, signoff sim, 23:32): about 70 s a conversion,
+  against 10 s in the architecture's CI budget; the whole sign-off would not fit CI's 120 minutes.
+- Attempts on a scratch copy (ss_cold, held input -0.5956 V, five periods, KLU; each run's codes of the
+  four identical conversions, and whether each decision followed the sign of its residue):
+  reltol 1e-4 with 300 ps: codes 6 6 6 6, all decisions right, 5 min 13 s;
+  default reltol with a 50 ps step limit: 6 6 6 6, all right, 4 min 17 s;
+  default reltol with a 100 ps step limit: 6 6 6 6, all right, 2 min 36 s.
+- Fix: the channel benches run at the default reltol with a 100 ps step limit and the KLU solver; the
+  tone's 128 conversions run as four runs side by side (benches/tone.py). Still slower than the
+  architecture's 10 s a conversion (about 25 s at ss_cold on a loaded machine); recorded here as the
+  architecture asks.
