@@ -29,7 +29,7 @@ def bootsw():
     s = Schematic("dunsar_bootsw", SCRIPT)
     s.text(-400, -700, "dunsar_bootsw: bootstrapped NMOS switch, in -> out closed while en = 1 (sampler, and `short`).", 0.3)
     s.text(-400, -670, "Track: cb (bottom yb at in, top xt at in + ~0.85 vdd) drives gt; hold: cb recharged to vdd by mchg, gt pulled to vss.", 0.25)
-    s.text(-400, -645, "Aim: every Vgs, Vgd, Vds within vdd (met at tt and ss; at ff edges overshoot, see docs/notes/front.md): gt - in ~ 0.85 vdd; mdis (gate at vdd), enb2 and the pump keep the rest apart.", 0.25)
+    s.text(-400, -645, "Aim: every Vgs, Vgd, Vds within vdd (met at tt and ss; at ff edges overshoot, see the design notes, bootstrap switch): gt - in ~ 0.85 vdd; mdis (gate at vdd), enb2 and the pump keep the rest apart.", 0.25)
     s.ports(-600, -560, [("ipin", "in"), ("opin", "out"), ("ipin", "en"), ("iopin", "vdd"), ("iopin", "vss")])
     # clock phases
     s.fet("pfet_01v8", "MI1P", -400, -400, "enb", "en", "vdd", "vdd", 2, why="enb = !en; W 2/1: drives mi2, mi4 and cq1 in ~50 ps")

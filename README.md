@@ -20,7 +20,30 @@ that a start-up calibration search sets. The technique follows Kull et al., ISSC
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run: `bash .ci/run` (the whole `signoff run signoff/dunsar.toml`) on a
+clean clone of commit 5d6ba46 (the commits after it changed documents, the pending list and one
+schematic's comment text only), schematic netlists (nothing is drawn yet), on 2026-12-19. Worst of the
+corners unless a corner is named; offset rows are the worst of 10 fixed-seed mismatch samples a corner.
+The verdict of that run is SIGNOFF OPEN: what it missed is in `signoff/pending`.
+
+| row | limit | figure | corners | result |
+|---|---|---|---|---|
+| tone (transistor SNDR, 128 samples, M = 63) | >= 44 dB | 48.52 dB, 128 of 128 done | tt | met |
+| conversion_time (nine decisions, 32 conversions) | <= 37.5 ns | 22.97 ns ss_cold, 22.85 ns ss_hot | ss_cold, ss_hot | met |
+| conversion_time_25 (stretch, 25 MS/s) | <= 27.5 ns | 16.48 tt, 22.98 ss_cold, 22.81 ss_hot, 12.56 ff_cold, 13.62 ff_hot ns | all five | met (stretch) |
+| power (vdd and vref, 20 MS/s) | <= 0.8 mW | 0.215 mW (0.270 mW at 25 MS/s) | tt | met |
+| residual_offset (after the search) | within 1.2 mV | 0.65 tt, 0.38 ss_cold, 0.58 ss_hot, 0.66 ff_cold, 0.79 ff_hot mV | all five | met |
+| offset_before (printed) | none | 11.3 tt, 10.8 ss_cold, 11.4 ss_hot, 11.4 ff_cold, 11.7 ff_hot mV | all five | printed |
+| sampler_thd | <= -52 dBc | -78.4 tt, -87.3 ss_cold, -83.5 ss_hot, -76.4 ff_cold, -73.7 ff_hot | all five | met |
+| trim_step | <= 1.6 mV | 1.27 tt, 0.83 ss_cold, 1.18 ss_hot, 1.32 ff_cold, 1.55 ff_hot | all five | met |
+| trim_range | >= 50 mV | 39.3 tt, 25.9 ss_cold, 36.6 ss_hot, 40.7 ff_cold, 48.0 ff_hot | all five | missed (pending) |
+| sndr, sndr_47, agreement (model) | 44 dB, 47 dB, 2 dB | model not built | | pending |
+| cal_time_logic, cal_time_cosim, logic, flow rows | | calibration RTL, flow and co-simulation not built | | pending |
+| own: conversions_done (R7) | 32 of 32 | 32 of 32 at tt, ss_cold, ss_hot, ff_hot (20 and 25 MS/s), ff_cold (25 MS/s); FFCOLD50 | all five | met |
+| own: code_errors (R3, R5) | 0 | 0 at tt, ss_cold, ss_hot, ff_hot (20 and 25 MS/s), ff_cold (25 MS/s); FFCOLD50 | all five | met |
+| own: both_high (R4), 10 uV input | 0 ns | 0 ns at every corner | all five | met |
+| own: plate_difference (R2) | <= 50 uV | 33.7 tt, 24.8 ss_cold, 29.7 ss_hot, 44.8 ff_cold, 55.2 ff_hot uV | all five | missed at ff_hot (pending) |
+| own: device_stress (sampler) | <= 1.98 V | 1.930 tt, 1.929 ss_cold, 1.894 ss_hot, 2.080 ff_cold, 2.083 ff_hot V | all five | missed at ff (pending) |
 
 ## Tools this project needs
 

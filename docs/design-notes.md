@@ -282,3 +282,10 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   tone's 128 conversions run as four runs side by side (benches/tone.py). Still slower than the
   architecture's 10 s a conversion (about 25 s at ss_cold on a loaded machine); recorded here as the
   architecture asks.
+- Result of the fix (CI run of 5d6ba46, calshort at every corner): the first fire's difference fell
+  to 3 to 5 uV; the row is met at tt 33.7, ss_cold 24.8, ss_hot 29.7 and ff_cold 44.8 uV and missed at
+  ff_hot, 55.2 uV. What is left is at fires 4 to 9: a fixed, alternating difference (-53, +35, -55,
+  +35, -52, +55 uV at ff_hot; -33/+20 at tt) left by the other comparator's reset, which comes two delay
+  units (0.3 ns at ff) before the next fire, against the 0.19 ns settling tail of the plates. Open:
+  attempt 1 of the row; the next step is a longer fire delay in cal only, or a reset of the deciding
+  comparator that does not wait for the next fire (pending row).
