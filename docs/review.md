@@ -8,13 +8,13 @@ of the plan, with the test or run that covers it and its last result. "Last resu
 
 | ID | finding | covered by | last result |
 |---|---|---|---|
-| R1 | trim search truncated, residual up to a full step | `offset` bench: the rounding search with the `cal` half-step unit; row `residual_offset` (10 samples, all five corners); fault `r1_no_half_step` | met: worst 0.79 mV (ff_hot), CI run of 5d6ba46; with the half-step unit removed (the fault's patch, offset/ff_hot by hand) 5 of 10 samples exceed 1.2 mV (worst 1.51 mV) |
+| R1 | trim search truncated, residual up to a full step | `offset` bench: the rounding search with the `cal` half-step unit; row `residual_offset` (10 samples, all five corners); fault `r1_no_half_step` | met: worst 0.79 mV (ff_hot), CI run of 5d6ba46; with the half-step unit removed (the fault's patch, offset/ff_hot by hand) 5 of 10 samples exceed 1.2 mV (worst 1.51 mV); the fault passed (caught) in the CI run |
 | R2 | plain `short` switch does not conduct at ss_cold | `dunsar_bootsw` as `short`; `calshort` bench, own row `plate_difference` (max 50 uV, every corner) | first fire fixed (3 to 5 uV at every corner); row met at tt 33.7, ss_cold 24.8, ss_hot 29.7, ff_cold 44.8 uV, missed at ff_hot 55.2 uV (later fires: the other comparator's reset), pending; CI run of 5d6ba46 |
-| R3 | one large MIM per CDAC half bends the ratios at the cap corners | `dunsar_cdac` built of unit half-cap instances; `conversion` bench, own row `code_errors` (every corner) | met: 0 codes wrong at tt, ss_cold, ss_hot, ff_hot (20 and 25 MS/s) and ff_cold (25 MS/s); FFCOLD50; CI run of 5d6ba46 |
+| R3 | one large MIM per CDAC half bends the ratios at the cap corners | `dunsar_cdac` built of unit half-cap instances; `conversion` bench, own row `code_errors` (every corner) | met: 0 codes wrong at tt, ss_cold, ss_hot, ff_hot (20 and 25 MS/s) and ff_cold (25 MS/s) and ff_cold (20 MS/s, 12.29 ns); CI run of 5d6ba46 |
 | R4 | `rdy = a_p or a_n` fires with both outputs high on small inputs | one-hot comparator outputs (NOR latch behind the StrongARM) and one-rail bit cells; `comparator` bench, own row `both_high` (every corner) | met: 0 ns at every corner; the lower output never above 0.33 V (ss_hot), CI run of 5d6ba46 |
 | R5 | NMOS drivers to vref end near threshold at ss_cold | `nfet_01v8_lvt` drivers to vref; `conversion` at ss_cold and ss_hot, row `code_errors` | met: 0 codes wrong at ss_cold and ss_hot, at 20 and 25 MS/s, CI run of 5d6ba46 |
 | R6 | timing budget missed the 25 MS/s stretch | step-dependent fire delay in `dunsar_sar`; rows `conversion_time`, `conversion_time_25` | met: 22.97 ns at ss_cold, 22.85 ns at ss_hot (20 MS/s); at 25 MS/s 22.98 ns worst (ss_cold) against the 27.5 ns stretch, CI run of 5d6ba46 |
-| R7 | output register races the SAR clear on the rising clk | clear delayed after the rising clk in `dunsar_sar`; own row `conversions_done` (32 of 32, every corner) | met: 32 of 32 done at tt, ss_cold, ss_hot, ff_hot (20 and 25 MS/s) and ff_cold (25 MS/s); FFCOLD50; CI run of 5d6ba46 |
+| R7 | output register races the SAR clear on the rising clk | clear delayed after the rising clk in `dunsar_sar`; own row `conversions_done` (32 of 32, every corner) | met: 32 of 32 done at tt, ss_cold, ss_hot, ff_hot (20 and 25 MS/s) and ff_cold (25 MS/s) and ff_cold (20 MS/s, 12.29 ns); CI run of 5d6ba46 |
 | R8 | trim reach at the smallest-step corner covers only 3 sigma | input-pair area for sigma <= 6 mV; rows `offset_before`, `trim_range`, `trim_step` | untrimmed rms 4.8 to 4.9 mV over 20 comparators (offset/tt and ss_cold, signoff sim, comparator design notes); trim_step met (1.55 mV worst, ff_hot); trim_range 25.9 mV at ss_cold (5.4 sigma) and missed at every corner (pending); no sample pinned at a code end: residual_offset met, CI run of 5d6ba46 |
 
 ## Second review of the plan (issue "Cases from a second review of the plan")
