@@ -213,17 +213,17 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   operating point held the SAR out of clear, with the register's flip-flops in no defined state.
 - Fix: the fixture's clock starts high (track), so the operating point clears the bit cells.
 
-## Wrong late decisions of the transistor channel (helper p6: comparator and SAR clocking)
+## Wrong late decisions of the transistor channel (comparator and SAR clocking)
 
 ### A 2-LSB residue "regenerated the wrong way" at ss_cold: a time-step artefact of the channel benches
 - Symptom: `conversion`, ss_cold: code_errors 2 and 19 of 32 codes off the ideal; in conversion 12
   comparator A's 4th fire (decision 7) saw +2.0 LSB (about 10 mV) and its latch went to a_n. `tone`, tt:
   SNDR 42.1 dB with 1 to 2.4 LSB residuals spread over the record, no harmonic.
-- Split 1 (scratch, build/p6/rep*.sp): the recorded topp, topn and clk_a of that conversion replayed into
+- Split 1 (scratch deck, not committed): the recorded topp, topn and clk_a of that conversion replayed into
   comparator A alone, same ss_cold models, same trim (code 32), cal 0: decision 7 goes to P (right), with
   output loads of 4, 15 and 30 fF alike, and with the bench's own `.tran 50p ... 0 300p`. The output
   loads (bit cells, ready NOR) and the comparator's sizing are not the cause.
-- Split 2 (scratch, build/p6/dcb.sp, dcbr.sp): the whole channel at ss_cold with a held DC input of
+- Split 2 (scratch deck, not committed): the whole channel at ss_cold with a held DC input of
   -0.5956 V, four conversions, A and B internals saved at every time point. With the benches' settings
   (default reltol 1e-3, step limit 300 ps) the simulator walks each comparator decision in 130 to 200 ps
   steps: clk_b goes 0 -> 1.06 -> 1.71 V in two steps of about 180 ps (the edge is about 50 ps) and the
@@ -236,24 +236,25 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   a default reltol and a 300 ps step limit; the local-truncation control lets a decision be taken in a
   few large steps, and its outcome then depends on the step, not on the residue. The comparator bench
   (`.tran 5p`, step limit 5 ps) never shows it, which is why the comparator alone "decided right".
-- Fix: tighten the channel decks' accuracy with `.option reltol=1e-4`, the 300 ps step limit kept for
-  the quiet stretches (the lead has put it in conversion.sp, tone.sp and calshort.sp); cost seen: 4.3
+- Fix, first form: tighten the channel decks' accuracy with `.option reltol=1e-4`, the 300 ps step limit
+  kept for the quiet stretches (conversion.sp and tone.sp; calshort.sp already ran at 1e-5); replaced
+  for run time by a 100 ps step limit (the section on accuracy and run time below); cost seen: 4.3
   periods in about 7 min against about 4.5 min on the scratch deck. No circuit was changed: a
   comparator resized to win against a solver's truncation error would hide the bench's fault, not fix
   a design one.
-- Shown on scratch copies (build/p6), not yet under signoff: the sine repro of conversion 12 with
+- Shown on scratch copies, not under signoff: the sine repro of conversion 12 with
   reltol 1e-4: decision 7 at +2.3 LSB goes P (26 to 39 time points in each decision instead of 3 or 4).
-  The lead's ss_cold `conversion` deck of 21:24 (lead.conversion.ss_cold, nwarm 2) with only
-  `.option reltol=1e-4` added, analysed with build/repro/anaconv.py: 32 of 32 done, t_conv 22.5 ns,
+  The ss_cold `conversion` deck of 21:24 (nwarm 2) with only
+  `.option reltol=1e-4` added, analysed with a scratch script: 32 of 32 done, t_conv 22.5 ns,
   no code more than 1 LSB off; 28 of 32 equal to the ideal code, the 4 others 1 LSB off with the held
   input within 0.1 LSB of a code edge (the trim's half step at code 32 is about 0.15 LSB); codes SNDR
   49.5 dB; held samples against a fitted sine 79.7 dB (59 dB at the default reltol: the default also
-  spoils the held samples). Cost: 39 min of one core against about 15 min. The same at tt (the lead's
+  spoils the held samples). Cost: 39 min of one core against about 15 min. The same at tt (the
   tt deck of 21:41, nwarm set to 4, reltol 1e-4; benches/conversion_post.py run by hand on its waves):
   done_count 32, code_errors 0, t_conv_ns 15.854, power_mw 0.2078; 31 of 32 equal to the ideal code,
   the other 1 LSB off with its held input 0.01 LSB from a code edge; codes SNDR 49.0 dB. About 31 min.
-- To be confirmed under signoff with the option in the decks: `conversion` at every corner and at
-  25 MS/s, `tone` at tt, `calshort`.
+- Confirmed under signoff with the 100 ps step limit that replaced the option (CI run of 5d6ba46):
+  `conversion` at every corner at 20 and 25 MS/s, 0 codes wrong; `tone` at tt 48.52 dB.
 
 ### calshort: top plates 143 uV apart at the first fire in cal (calshort/tt)
 - Symptom: plate_diff_uv = 143.4 at tt (limit 50), at the first fire of each conversion; the later
