@@ -1,6 +1,5 @@
 # Dunsar: netlists, benches, sign-off and tests.
 #   make netlists                 xschem leaves -> build/cells/NAME.spice
-#   make schematics               rerun cells/gen/ to rewrite cells/*.sch and cells/*.sym
 #   make bench BENCH=conversion CORNER=tt    one bench at one corner (signoff sim)
 #   make tone                     a 128-sample near-Nyquist tone through the chain at typical
 #   make pytest                   the Python tests
@@ -19,7 +18,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 
-.PHONY: netlists schematics bench tone pytest signoff test clean
+.PHONY: netlists bench tone pytest signoff test clean
 
 # Python environment for the post scripts, the model and the tests
 $(VENV)/.done:
@@ -29,13 +28,8 @@ $(VENV)/.done:
 
 netlists: $(NETLISTS)
 
-# The leaf schematics and symbols are generated: the committed cells/*.sch are what the netlists
-# come from, so `netlists` does not depend on this target.
-schematics:
-	python3 cells/gen/front.py
-	python3 cells/gen/comparator.py
-	python3 cells/gen/logic.py
-
+# The leaf schematics (cells/*.sch, edited by hand or in xschem, the reasons beside the devices)
+# are the sources of the netlists.
 build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem
 	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
