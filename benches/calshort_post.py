@@ -2,7 +2,9 @@
 
 Reads calshort_waves.txt. A fire is a comparator clock (clk_a or clk_b) rising through 10 % of vdd,
 where its input pair starts to integrate. Counts the fires of the conversions after the first (which
-starts from power-up), requires nine a conversion, and prints plate_diff_uv, the largest magnitude.
+starts from power-up), requires nine a conversion, and prints plate_diff_uv, the largest magnitude,
+and the plates' common mode at those fires (cm_fire_min_v, cm_fire_max_v: the common mode that the
+calibration search sees, for the offset bench's parameters, design review L2).
 """
 
 import numpy as np
@@ -28,7 +30,10 @@ def body():
     if fires.size < 9 * NCONV:
         raise BenchError(f"{fires.size} fires in {NCONV} conversions, {9 * NCONV} expected")
     diff = np.abs(value_at(t, w["topp"] - w["topn"], fires))
+    cm = value_at(t, 0.5 * (w["topp"] + w["topn"]), fires)
     print(f"fires = {fires.size}")
+    print(f"cm_fire_min_v = {np.min(cm):.4f}")
+    print(f"cm_fire_max_v = {np.max(cm):.4f}")
     print(f"plate_diff_uv = {np.max(diff) * 1e6:.3f}")
 
 

@@ -1,29 +1,32 @@
-"""Post script of the `conversion` bench: conversion time, power, conversions done and wrong codes.
+"""The `conversion` bench's analysis: conversion time, power, conversions done, wrong codes, full scale.
 
-Reads conversion_waves.txt and the .meas results in run.log from the run folder. A conversion n samples at
-the n-th falling clk; its time is from that edge (vdd/2) to the ninth decision (the SAR's done9 rising
-through vdd/2); its code is what the output register shows after the next rising clk. The held input
-is the top plates' difference just before the first fire. The ideal quantizer takes the channel's own
-gain and offset from a least-squares fit of code on held input over the 32 conversions, then converts
-the held input with the ideal redundant search (model/metrics.py); a code more than 1 LSB from it is
-an error (design review R3, R5). t_conv_ns and power_mw are printed only when all 32 conversions are
+benches/conversion.py runs the deck and then this; it reads conversion_waves.txt and the averages
+the deck echoed into conversion.log, from the run folder. A
+conversion n samples at the n-th falling clk; its time is from that edge (vdd/2) to the ninth
+decision (the SAR's done9 rising through vdd/2); its code is what the output register shows after
+the next rising clk. The held input is the top plates' difference just before the first fire.
+A least-squares line of code on held input gives the channel's gain and offset; a code is wrong when
+it lies more than 0.75 LSB from that line (0.5 LSB of quantization and 0.25 for reading the held
+input: design review L4), so a code 1 LSB off fails. The line's slope gives the channel's
+differential full scale, 256 LSB (full_scale_vpp; own row: at least 1.2 Vpp). The plates' common
+mode at every fire of A and B is printed (cm_fire_min_v, cm_fire_max_v) for the offset bench's
+parameters (design review L2). t_conv_ns and power_mw are printed only when all 32 conversions are
 done and none is wrong (second review, case 1): a wrong or cut conversion has no conversion time.
 """
 
 import numpy as np
 
-from waves import BenchError, deck_param, corner_value, crossings, main, read_measures, read_wrdata, run_dir, value_at
-from model.metrics import WEIGHTS, ideal_codes
+from waves import BenchError, deck_param, corner_value, crossings, read_measures, read_wrdata, value_at
+from model.metrics import WEIGHTS
 
 NWARM = deck_param("conversion.sp", "nwarm")   # warm-up periods of the deck
 NCONV = deck_param("conversion.sp", "ntone")
-NAMES = ["clk", "topp", "topn", "clk_a", "done9", "done"] + [f"d{k}" for k in range(8, -1, -1)]
+NAMES = ["clk", "topp", "topn", "clk_a", "clk_b", "done9", "done"] + [f"d{k}" for k in range(8, -1, -1)]
 
 
-def body():
-    d = run_dir()
+def analyse(d):
     w = read_wrdata(d / "conversion_waves.txt", NAMES)
-    s = read_measures(d / "run.log", ["ivdd", "ivref"])
+    s = read_measures(d / "conversion.log", ["ivdd", "ivref"])
     vdd, vref = corner_value("vdd"), corner_value("vref")
     t = w["time"]
     half = vdd / 2
@@ -51,22 +54,32 @@ def body():
         codes.append(int(np.dot(bits, WEIGHTS)))
         dones.append(int(value_at(t, w["done"], tread) > half))
     held, codes = np.array(held), np.array(codes)
-    # the channel's gain (LSB) and offset from the codes themselves: code + 0.5 = held/lsb + 128 - off
+    # the channel's gain and offset from the codes themselves: code + 0.5 = a held + b (a = 1 / LSB)
     a, b = np.polyfit(held, codes + 0.5, 1)
+    if not a > 0:
+        raise BenchError(f"code does not rise with the held input (slope {a:g} per V)")
     lsb = 1.0 / a
-    ideal = ideal_codes(held / lsb + (b - 128.0))
-    errors = int(np.sum(np.abs(codes - ideal) > 1))
+    dev = codes + 0.5 - (a * held + b)
+    errors = int(np.sum(np.abs(dev) > 0.75))
     done_count = int(sum(dones))
+    # the plates' common mode at every fire after the first sampling edge of the record
+    fires = np.r_[fire, crossings(t, w["clk_b"], half, rising=True)]
+    fires = fires[(fires > falls[NWARM]) & (fires < falls[NWARM + NCONV - 1] + 40e-9)]
+    if fires.size < 9 * NCONV:
+        raise BenchError(f"{fires.size} fires in {NCONV} conversions, {9 * NCONV} expected")
+    cm = value_at(t, 0.5 * (w["topp"] + w["topn"]), fires - 20e-12)
     print(f"done_count = {done_count}")
     print(f"code_errors = {errors}")
+    print(f"worst_code_dev_lsb = {np.max(np.abs(dev)):.3f}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
+    print(f"full_scale_vpp = {256 * lsb:.4f}")
+    print(f"cm_fire_min_v = {np.min(cm):.4f}")
+    print(f"cm_fire_max_v = {np.max(cm):.4f}")
     if done_count == NCONV and errors == 0 and np.all(np.isfinite(tconv)):
         power = -(s["ivdd"] * vdd + s["ivref"] * vref)
         print(f"t_conv_ns = {max(tconv) * 1e9:.3f}")
         print(f"power_mw = {power * 1e3:.4f}")
     else:
-        bad = [n for n in range(NCONV) if not dones[n] or abs(codes[n] - ideal[n]) > 1]
+        bad = [n for n in range(NCONV) if not dones[n] or abs(dev[n]) > 0.75]
         print(f"# no t_conv_ns or power_mw: conversions {bad} not done or wrong")
 
-
-main(body)

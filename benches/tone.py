@@ -14,40 +14,21 @@ it. Writes tone_record.txt (one conversion a line, decision 1 first) and prints 
 sndr_tran_db (model/metrics.py). Any failed run, missing file or short record exits non-zero.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from waves import BenchError, crossings, main, read_wrdata, value_at
+from waves import BenchError, channel_fixture, crossings, main, read_wrdata, signoff_env as env, value_at
 from model.metrics import decisions_to_codes, parse_decisions, sndr_db
 
-ROOT = Path(__file__).resolve().parent.parent
 N, M = 128, 63            # coherent record: M = N/2 - 1 cycles in N samples
 SEGMENTS = 4              # runs side by side, N / SEGMENTS recorded conversions each
 NWARM = 4                 # warm-up conversions of each run
 TPERIOD, TTRACK = 50e-9, 12.5e-9
 NAMES = ["clk", "done"] + [f"d{k}" for k in range(8, -1, -1)]
 SAVED = "v(clk) v(done) " + " ".join(f"v(d{k})" for k in range(8, -1, -1))
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: this command runs under signoff")
-    return value
-
-
-def fixture() -> str:
-    """benches/channel_fixture.sp with its levels included by absolute path."""
-    lines = []
-    for line in (ROOT / "benches" / "channel_fixture.sp").read_text().splitlines():
-        if line.startswith(".include spice/"):
-            line = f".include {ROOT / line.split()[1]}"
-        lines.append(line)
-    return "\n".join(lines)
 
 
 def deck(segment: int) -> str:
@@ -62,7 +43,7 @@ def deck(segment: int) -> str:
 .param mtone={M}
 .param ntone={N}
 .param calv=0
-{fixture()}
+{channel_fixture()}
 .param phase={phase:.6f}
 * step limit 100 ps: the comparators' latches regenerate within a few steps (design notes)
 .option klu

@@ -91,6 +91,28 @@ def value_at(t: np.ndarray, v: np.ndarray, when) -> np.ndarray:
     return np.interp(when, t, v)
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def channel_fixture() -> str:
+    """benches/channel_fixture.sp with its SPICE levels included by absolute path, for a command
+    bench that writes its deck into $SIGNOFF_DIR."""
+    lines = []
+    for line in (ROOT / "benches" / "channel_fixture.sp").read_text().splitlines():
+        if line.startswith(".include spice/"):
+            line = f".include {ROOT / line.split()[1]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def signoff_env(name: str) -> str:
+    """A variable that signoff sets for a command bench ($SIGNOFF_HEADER, $SIGNOFF_DIR, ...)."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: this command runs under signoff")
+    return value
+
+
 def main(body) -> None:
     """Run a post script's body; on any failure print the reason and exit non-zero."""
     try:
