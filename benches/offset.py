@@ -1,15 +1,23 @@
 #!/usr/bin/env python3
-"""offset bench (command, cell dunsar_comp): the start-up calibration search on two comparators.
+"""offset bench (command, cell dunsar_comppair): the start-up calibration search on the comparator pair.
 
-The search is the architecture's (section Calibration), run on comparators A and B in parallel with
-their inputs shorted at vcm and cal = 1: for each trim bit, MSB first, set the trial code (bit = 1),
-discard one decision, take the votes (15 for A, 12 for B, one clocked decision each) and keep the bit
-if the votes for outp = 1 are at least those for outn = 1 (a tie keeps it), else clear it.
-Then, with cal = 0: Vos at the final code (bisection) is the residual; the mean of Vos at codes 31
-and 32 is the offset before trim.
+The search is the architecture's (section Calibration), run on comparators A and B of one pair in
+parallel, inputs shorted at the plates' common mode in calibration (VCM_CAL) and cal = 1 (the
+half-step unit, so the search rounds: design review R1). For each trim bit, MSB first: set the trial
+code (bit = 1), discard one decision, take the votes (A 15, B 11; on the last two bits A 25, B 19:
+odd counts, design review L3) and keep the bit when the votes for outp = 1 outnumber those for
+outn = 1, else clear it. During the votes each comparator sees its noise as an input: a Gaussian
+value a decision, of the rms that the `noise` bench's .noise estimate gives at this corner and
+sample (benches/noise.py, an estimate), from a generator seeded per sample.
+Then, with cal = 0 and no noise: Vos at the final code (bisection) at each common mode the plates
+take at the fires in conversion (VCM_CONV) gives the residual; the mean of Vos at codes 31 and 32
+(at the corner's vcm) is the offset before trim. Last, the drift (design review L1): the same sample
+at the final code, at the other end of -40 to 100 C (100 C from 27 C, the farther end), at the first
+conversion common mode.
 
-Prints residual_mv and before_mv: the larger magnitude of A and B, in mV. One ngspice process.
-Exits non-zero when the simulation fails or a value can't be parsed.
+Prints residual_mv, before_mv and drift_mv: the larger magnitude over A, B and the common modes, in mV;
+noise_uv, the rms noise applied to the votes. One ngspice process. Exits non-zero when a simulation
+fails or a value can't be parsed.
 """
 import re
 import sys
@@ -17,18 +25,37 @@ import sys
 sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import offsetlib as ol  # noqa: E402
+import noiselib  # noqa: E402
 
-work, vdd, vcm = ol.setup()
-lines, t_stop = ol.circuit(vdd, vcm)
-ctl = [".control", "set num_threads=1", f"let vhalf = {vdd / 2}", "alter vcal dc = " + str(vdd)]
+# The plates' common mode at the fires (V): in calibration (the short's channel charge lowers it), and
+# the range it takes in conversion, chosen to cover what `calshort` and `conversion` print
+# (cm_fire_min_v, cm_fire_max_v) at every corner (design notes, offset bench).
+VCM_CAL = 0.885
+VCM_CONV = (0.875, 0.892)
+VOTES = {bit: ({"a": 25, "b": 19} if bit < 2 else {"a": 15, "b": 11}) for bit in range(6)}
+TEMP_ENDS = (-40.0, 100.0)   # the specification's temperature range
+
+work, vdd, vcm, temp = ol.setup()
+try:
+    est = noiselib.estimate_uv(work, vdd, vcm, ol.env("SIGNOFF_HEADER"), ol.pair_netlist_file(),
+                               cell="dunsar_comppair", tag="offset_noise")
+except noiselib.NoiseError as err:
+    sys.exit(f"offset: noise estimate: {err}")
+sigma = est["noise_uv"] * 1e-6
+rng = ol.rng_for_sample()
+pwl = {f"b{bit}": ol.noise_pwl(sigma, ol.DISCARD + max(VOTES[bit].values()), rng) for bit in range(5, -1, -1)}
+lines = ol.circuit(vdd, vcm, pwl)
+ctl = [".control", "set num_threads=1", f"alter vcm dc = {VCM_CAL}", f"alter vcal dc = {vdd}"]
 for c in ol.COMPS:
     ctl += ol.set_code(c, 0, vdd) + [f"let code{c} = 0"]
 for bit in range(5, -1, -1):
     for c in ol.COMPS:
         ctl.append(f"alter vt{c}{bit} dc = {vdd}")           # trial: bit = 1
-    ctl += ol.votes(f"bit{bit}", t_stop)
+    ctl.append(f"alter vgb{bit} dc = 1")                     # this trial's noise in
+    ctl += ol.votes(f"bit{bit}", VOTES[bit], vdd)
+    ctl.append(f"alter vgb{bit} dc = 0")
     for c in ol.COMPS:
-        ctl += [f"if vp{c} ge vn{c}",                          # a tie keeps the bit
+        ctl += [f"if vp{c} gt vn{c}",                          # majority for outp = 1 keeps the bit
                 f"  let code{c} = code{c} + {2 ** bit}",
                 "else",
                 f"  alter vt{c}{bit} dc = 0",
@@ -37,22 +64,43 @@ for bit in range(5, -1, -1):
 for c in ol.COMPS:
     ctl.append(f"echo CODE {c} $&code{c}")
 ctl.append("alter vcal dc = 0")
-ctl += ol.bisect("final")
+tags = []
+for k, cm in enumerate(VCM_CONV):          # the second common mode next to the first: 10 halvings, 3.9 uV
+    ctl.append(f"alter vcm dc = {cm}")
+    # the first within 8 mV of zero, where a rounding search leaves it (12 halvings, 3.9 uV); a
+    # residual outside is not bracketed and voids the run
+    if k == 0:
+        ctl.append("let pva = 0\nlet pvb = 0")
+    ctl += ol.bisect(f"final{k}", near_previous=True, window=(-8e-3, 8e-3) if k == 0 else (-2e-3, 2e-3),
+                     steps=12 if k == 0 else 10)
+    tags.append(f"final{k}")
+# the drift: at the first conversion common mode, within 10 mV of the residual (12 halvings, 4.9 uV)
+t_other = TEMP_ENDS[0] if abs(temp - TEMP_ENDS[1]) < 1.0 else TEMP_ENDS[1]
+ctl += [f"option temp = {t_other:g}", f"alter vcm dc = {VCM_CONV[0]}"]
+ctl += ol.bisect("drift", near_previous=True, window=(-10e-3, 10e-3), steps=12)
+ctl += [f"option temp = {temp:g}", f"alter vcm dc = {vcm}"]
 for code in (31, 32):
     for c in ol.COMPS:
         ctl += ol.set_code(c, code, vdd)
-    ctl += ol.bisect(f"c{code}")
+    ctl += ol.bisect(f"c{code}", near_previous=code == 32)
 ctl += [".endc"]
 
 text = ol.run(lines + ctl, "offset")
 codes = {m.group(1): int(float(m.group(2))) for m in re.finditer(r"^CODE ([ab]) (\S+)\s*$", text, re.M)}
 if set(codes) != set(ol.COMPS):
     sys.exit("offset: final codes not parsed")
-vos = ol.parse_vos(text, ["final", "c31", "c32"])
+if f"TEMP = {t_other:.6f}" not in text:
+    sys.exit("offset: the drift's temperatures were not simulated")
+vos = ol.parse_vos(text, tags + ["drift", "c31", "c32"])
 for c in ol.COMPS:
-    print(f"# comparator {c}: code {codes[c]}, residual {vos[('final', c)] * 1e3:.3f} mV, "
-          f"Vos(31) {vos[('c31', c)] * 1e3:.3f} mV, Vos(32) {vos[('c32', c)] * 1e3:.3f} mV")
-residual = max(abs(vos[("final", c)]) for c in ol.COMPS)
+    res = ", ".join(f"{vos[(t, c)] * 1e3:.3f}" for t in tags)
+    print(f"# comparator {c}: code {codes[c]}, residual {res} mV at vcm {VCM_CONV}, "
+          f"at {t_other:g} C: {vos[('drift', c)] * 1e3:.3f} mV, Vos(31) {vos[('c31', c)] * 1e3:.3f} mV, Vos(32) {vos[('c32', c)] * 1e3:.3f} mV")
+residual = max(abs(vos[(t, c)]) for t in tags for c in ol.COMPS)
+drift = max(abs(vos[("drift", c)]) for c in ol.COMPS)
 before = max(abs(0.5 * (vos[("c31", c)] + vos[("c32", c)])) for c in ol.COMPS)
+print(f"# noise applied to the votes: {sigma * 1e6:.1f} uV rms a decision (the noise bench's estimate)")
 print(f"residual_mv = {residual * 1e3:.4f}")
 print(f"before_mv = {before * 1e3:.4f}")
+print(f"drift_mv = {drift * 1e3:.4f}")
+print(f"noise_uv = {sigma * 1e6:.2f}")

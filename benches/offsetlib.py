@@ -1,38 +1,45 @@
-"""Shared deck writer and runner for the offset and trim benches of dunsar_comp.
+"""Deck writer and runner for the offset and trim benches, on the comparator pair dunsar_comppair.
 
-Both benches put two dunsar_comp instances, A and B (each its own mismatch draw), in one ngspice deck
-that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and drive them from one clock. Each comparator has
-its own differential input source vd (inp = vcm + vd/2, inn = vcm - vd/2), its own six trim sources
-and a shared cal source. The whole search runs in the deck's .control section: one ngspice process
-per corner and sample, so the sample's mismatch holds for every decision.
+Both benches put one dunsar_comppair (comparators A and B, each its own mismatch draw, with the pair's
+ready gates) in one ngspice deck that includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST. A and B share
+the pair's inputs, as on the plates, and decide in turn, as in the channel: in each 5 ns slot A's
+clock is high from 0.15 to 1.95 ns and B's from 2.15 to 3.95 ns. The differential input is
+vd = vda while A decides and vdb while B decides (a select signal switches at 2.0 ns, while A is in
+reset and before B fires), plus, in the vote runs, each comparator's noise: a seeded random value a
+decision (design review L3). inp = vcm + vd/2, inn = vcm - vd/2, with vcm the common mode the bench
+sets (calibration's or conversion's, design review L2). The whole search runs in the deck's .control
+section: one ngspice process a corner and sample, so the sample's mismatch holds for every decision,
+and for a change of temperature (the drift, design review L1).
 
-Decision: the clock rises at T_RISE; the outputs are read near the end of the evaluate phase, and
-outp = 1 when v(outp) > v(outn). Every transient starts from a fresh operating point in reset
-(clk low), except the vote runs, which clock the comparators back to back at 200 MHz.
+A decision is read 1.7 ns after its clock edge (the pair's clock-to-ready is 1.2 ns at 0.1 mV at
+ss_cold at most, the comparator bench): outp = 1 when v(outp) > v(outn) and above vdd/2.
 
 Vos of one comparator (bisection): the input at which the decision turns from outn to outp. From
 scratch, 16 steps on [-VD_MAX, +VD_MAX] resolve 4.6 uV; next to a known Vos (the trim bench walks the
-codes in order), 10 steps on [prev - 4 mV, prev + 6 mV] resolve 9.8 uV (the brief asks 10 uV or
-better). A result within EDGE of either bound was not bracketed: it voids the run.
+codes in order), 10 steps on [prev - 4 mV, prev + 6 mV] resolve 9.8 uV. A result within EDGE of
+either bound was not bracketed: it voids the run.
 """
 import os
 import re
 import subprocess
 import sys
 
+import numpy as np
+
 COMPS = ("a", "b")
-VOTES = {"a": 15, "b": 12}        # architecture, section Calibration: 15 votes A, 12 B per trial code
 DISCARD = 1                       # one decision discarded after each change of trial code
-T_RISE = 0.2e-9                   # first clock edge
-T_PER = 5e-9                      # vote runs: clock period
-T_HIGH = 2.45e-9                  # evaluate phase (clk high), edges 50 ps
-T_READ = 2.55e-9                  # read the outputs 2.3 ns after the edge, before the falling edge
+T_SLOT = 4e-9                     # one decision of A and one of B
+T_EDGE = {"a": 0.15e-9, "b": 2.15e-9}   # clock edges within a slot
+T_HIGH = 1.75e-9                  # clock high (evaluate), after a 50 ps edge
+T_READ = 1.7e-9                   # outputs read this long after the edge, before the clock falls
+T_SEL = 2.0e-9                    # the input switches from A's value to B's (A is in reset)
 VD_MAX = 0.15                     # bisection bounds, V (trim range plus untrimmed offset)
 BISECT_STEPS = 16
 WINDOW = (-4e-3, 6e-3)            # bisection window around the previous code's Vos
 WINDOW_STEPS = 10
 EDGE = 25e-6                      # a Vos within 25 uV of a bound was not bracketed
 T_MAX = "20p"                     # transient step cap (5 ps gives the same decisions, 2.3x slower)
+LOAD = "4f"                       # a bit cell's input on each comparator output
 
 
 def env(name):
@@ -43,44 +50,80 @@ def env(name):
 
 
 def setup():
-    """Corner values from signoff's environment; returns (workdir, vdd, vcm)."""
+    """Corner values from signoff's environment; returns (workdir, vdd, vcm, temp)."""
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    vcm = float(os.environ.get("SIGNOFF_VCM", "0.9"))
-    return work, vdd, vcm
+    vcm = float(env("SIGNOFF_VCM"))
+    temp = float(env("SIGNOFF_TEMP"))
+    return work, vdd, vcm, temp
 
 
-def circuit(vdd, vcm):
-    """The two comparators and their sources (netlist part of the deck)."""
-    header = env("SIGNOFF_HEADER")
+def pair_source():
+    """Include lines for the pair: signoff's netlist, and the pair's SPICE level while the pair is
+    simulated from its schematic (once drawn, the netlist holds the extracted dunsar_comppair)."""
     netlist = env("SIGNOFF_NETLIST")
-    n_cycles = DISCARD + max(VOTES.values())
-    t_stop = n_cycles * T_PER
-    lines = [
-        "* dunsar_comp offset and trim search: comparators A and B, one mismatch draw each",
-        f".include {header}",
-        f".include {netlist}",
+    lines = [f".include {env('SIGNOFF_HEADER')}", f".include {netlist}"]
+    if not re.search(r"^\s*\.subckt\s+dunsar_comppair\s", open(netlist).read(), re.M | re.I):
+        root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+        lines.append(f".include {os.path.join(root, 'spice', 'dunsar_comppair.spice')}")
+    return lines
+
+
+def pair_netlist_file():
+    """A netlist file (in $SIGNOFF_DIR) that defines dunsar_comppair: signoff's netlist, with the
+    pair's SPICE level while the pair is simulated from its schematic; for benches/noiselib.py."""
+    path = os.path.join(env("SIGNOFF_DIR"), "pair_netlist.spice")
+    with open(path, "w") as f:
+        f.write("\n".join(pair_source()[1:]) + "\n")
+    return path
+
+
+def circuit(vdd, vcm, noise_pwl=None):
+    """The pair and its sources (the netlist part of the deck). noise_pwl: {name: PWL text} of the
+    noise sources that the vote runs switch in one at a time (vg<name> = 1)."""
+    ta = " ".join(f"ta{i}" for i in range(5, -1, -1))
+    tb = " ".join(f"tb{i}" for i in range(5, -1, -1))
+    lines = ["* dunsar_comppair offset and trim search: comparators A and B of one pair"]
+    lines += pair_source()
+    lines += [
         ".option num_threads=1",
         f"vdd vdd 0 {vdd}",
         f"vcm cm 0 {vcm}",
-        f"vclk clk 0 pulse(0 {vdd} {T_RISE:g} 50p 50p {T_HIGH - 50e-12:g} {T_PER:g})",
         "vcal cal 0 0",
     ]
     for c in COMPS:
-        lines += [
-            f"vd{c} d{c} 0 0",
-            f"ep{c} inp{c} cm d{c} 0 0.5",
-            f"en{c} inn{c} cm d{c} 0 -0.5",
-        ]
+        lines.append(f"vclk{c} clk{c} 0 pulse(0 {vdd} {T_EDGE[c]:g} 50p 50p {T_HIGH:g} {T_SLOT:g})")
+        lines.append(f"vd{c} d{c} 0 0")
         lines += [f"vt{c}{i} t{c}{i} 0 0" for i in range(6)]
-        trims = " ".join(f"t{c}{i}" for i in range(5, -1, -1))
-        lines += [
-            f"x{c} inp{c} inn{c} clk cal op{c} on{c} {trims} vdd 0 dunsar_comp",
-            # the comparator pair's ready gate and a bit cell input, about 4 fF per output
-            f"clp{c} op{c} 0 4f",
-            f"cln{c} on{c} 0 4f",
-        ]
-    return lines, t_stop
+    lines.append(f"vsel sel 0 pulse(0 1 {T_SEL:g} 50p 50p {T_SLOT / 2 - 100e-12:g} {T_SLOT:g})")
+    noise = "0"
+    if noise_pwl:
+        terms = []
+        for name, pwl in noise_pwl.items():
+            lines += [f"vn{name} n{name} 0 pwl({pwl})", f"vg{name} g{name} 0 0"]
+            terms.append(f"v(n{name})*v(g{name})")
+        noise = " + ".join(terms)
+    lines += [
+        f"bvd d 0 v = v(da)*(1 - v(sel)) + v(db)*v(sel) + {noise}",
+        "ep inp cm d 0 0.5",
+        "en inn cm d 0 -0.5",
+        f"xp inp inn clka clkb cal {ta} {tb} opa ona opb onb rdya rdyb vdd 0 dunsar_comppair",
+    ]
+    for c in COMPS:
+        lines += [f"clp{c} op{c} 0 {LOAD}", f"cln{c} on{c} 0 {LOAD}"]
+    return lines
+
+
+def noise_pwl(sigma, slots, rng):
+    """PWL text of one vote run's noise: a Gaussian value of rms sigma for each decision, A's value in
+    the first half of each slot and B's in the second, with 50 ps steps between them."""
+    pts = []
+    for k in range(slots):
+        for half, value in enumerate(rng.normal(0.0, sigma, 2)):
+            t0 = k * T_SLOT + half * T_SEL
+            pts += [f"{t0 + (50e-12 if k or half else 0):.6e} {value:.4e}",
+                    f"{t0 + T_SEL:.6e} {value:.4e}"]
+    return " ".join(pts)
 
 
 def set_code(comp, code, vdd):
@@ -88,27 +131,32 @@ def set_code(comp, code, vdd):
     return [f"alter vt{comp}{i} dc = {vdd if (code >> i) & 1 else 0}" for i in range(6)]
 
 
+def read_time(comp, slot=0):
+    return slot * T_SLOT + T_EDGE[comp] + T_READ
+
+
 def decide():
-    """Control lines: one decision of A and B from a fresh reset; leaves pa, na, pb, nb."""
-    t_stop = T_RISE + T_READ + 0.05e-9
-    out = [f"tran {T_MAX} {t_stop:g}"]
+    """Control lines: one decision of A (at vda) and then of B (at vdb) from a fresh reset; leaves
+    pa, na, pb, nb."""
+    out = [f"tran {T_MAX} {read_time('b') + 0.05e-9:g} 0 {T_MAX}"]
     for c in COMPS:
-        out += [f"meas tran p{c} find v(op{c}) at={T_RISE + T_READ:g}",
-                f"meas tran n{c} find v(on{c}) at={T_RISE + T_READ:g}"]
+        out += [f"meas tran p{c} find v(op{c}) at={read_time(c):g}",
+                f"meas tran n{c} find v(on{c}) at={read_time(c):g}"]
     return out
 
 
-def bisect(tag, near_previous=False):
-    """Control lines: Vos of A and B at the present trim and cal, kept in pv{comp};
-    echoes 'VOS tag comp lo hi bound_lo bound_hi'."""
+def bisect(tag, near_previous=False, window=WINDOW, steps=WINDOW_STEPS):
+    """Control lines: Vos of A and B at the present trims, cal, vcm and temperature, kept in pv{comp};
+    echoes 'VOS tag comp lo hi bound_lo bound_hi'. near_previous: search `window` around the last Vos
+    in `steps` halvings, else [-VD_MAX, VD_MAX] in BISECT_STEPS."""
     out = []
     for c in COMPS:
         if near_previous:
-            out += [f"let lo{c} = pv{c} + ({WINDOW[0]})", f"let hi{c} = pv{c} + ({WINDOW[1]})"]
+            out += [f"let lo{c} = pv{c} + ({window[0]})", f"let hi{c} = pv{c} + ({window[1]})"]
         else:
             out += [f"let lo{c} = {-VD_MAX}", f"let hi{c} = {VD_MAX}"]
         out += [f"let bl{c} = lo{c}", f"let bh{c} = hi{c}"]
-    out.append(f"repeat {WINDOW_STEPS if near_previous else BISECT_STEPS}")
+    out.append(f"repeat {steps if near_previous else BISECT_STEPS}")
     for c in COMPS:
         out += [f"  let m{c} = (lo{c} + hi{c}) / 2", f"  alter vd{c} dc = $&m{c}"]
     out += ["  " + s for s in decide()]
@@ -121,21 +169,23 @@ def bisect(tag, near_previous=False):
     return out
 
 
-def votes(tag, t_stop):
-    """Control lines: clock the trial code DISCARD + votes times; echoes 'VOTES tag comp n_p n_n'."""
-    out = [f"tran 10p {t_stop + 0.1e-9:g}"]
+def votes(tag, counts, vdd):
+    """Control lines: clock the pair DISCARD + max(counts) slots at the present trial codes (inputs at
+    vd = 0 plus the noise switched in); echoes 'VOTES tag comp n_p n_n'."""
+    slots = DISCARD + max(counts.values())
+    out = [f"tran {T_MAX} {slots * T_SLOT + 0.1e-9:g} 0 {T_MAX}"]
     for c in COMPS:
         out += [f"let vp{c} = 0", f"let vn{c} = 0"]
-    for k in range(DISCARD + max(VOTES.values())):
-        t = k * T_PER + T_RISE + T_READ
+    for k in range(DISCARD, slots):
         for c in COMPS:
-            if k < DISCARD or k >= DISCARD + VOTES[c]:
+            if k >= DISCARD + counts[c]:
                 continue
+            t = read_time(c, k)
             out += [f"meas tran p{c}{k} find v(op{c}) at={t:g}",
                     f"meas tran n{c}{k} find v(on{c}) at={t:g}",
                     # outp = 1 when outp is above vdd/2 and above outn; outn = 1 likewise
-                    f"let vp{c} = vp{c} + ((p{c}{k} gt n{c}{k}) and (p{c}{k} gt vhalf))",
-                    f"let vn{c} = vn{c} + ((n{c}{k} gt p{c}{k}) and (n{c}{k} gt vhalf))"]
+                    f"let vp{c} = vp{c} + ((p{c}{k} gt n{c}{k}) and (p{c}{k} gt {vdd / 2}))",
+                    f"let vn{c} = vn{c} + ((n{c}{k} gt p{c}{k}) and (n{c}{k} gt {vdd / 2}))"]
     for c in COMPS:
         out.append(f"echo VOTES {tag} {c} $&vp{c} $&vn{c}")
     return out
@@ -172,3 +222,8 @@ def parse_vos(text, tags):
             if (t, c) not in found:
                 sys.exit(f"no Vos parsed for {t} {c}")
     return found
+
+
+def rng_for_sample():
+    """The vote noise's generator: a fixed seed for each mismatch sample (SIGNOFF_SEED)."""
+    return np.random.default_rng([20261220, int(os.environ.get("SIGNOFF_SEED", "0") or 0)])

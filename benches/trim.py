@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""trim bench (command, cell dunsar_comp): Vos at all 64 trim codes of comparators A and B (cal = 0).
+"""trim bench (command, cell dunsar_comppair): Vos at all 64 trim codes of comparators A and B of the
+pair (cal = 0, at the corner's vcm).
 
 before = mean of Vos(31) and Vos(32) (the untrimmed offset, as the offset bench defines it).
 range_mv = the smallest of Vos(63) - before and before - Vos(0) over both comparators: the trim's
@@ -14,8 +15,8 @@ sys.dont_write_bytecode = True  # no __pycache__ in the source tree
 sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import offsetlib as ol  # noqa: E402
 
-work, vdd, vcm = ol.setup()
-lines, _ = ol.circuit(vdd, vcm)
+work, vdd, vcm, _ = ol.setup()
+lines = ol.circuit(vdd, vcm)
 ctl = [".control", "set num_threads=1", "alter vcal dc = 0"]
 for code in range(64):
     for c in ol.COMPS:

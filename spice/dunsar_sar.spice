@@ -5,18 +5,20 @@
 *
 * clk high = track. The falling clk samples and starts; decision 1 fires comparator A. Bit cell k
 * captures its comparator's rails (A for k odd, B for k even) once armed by bit k-1 valid, and accepts
-* one rail only. Bit k valid resets its comparator (the window wt_k closes) and, after a fire delay
-* that follows the step (4 delay units after decisions 1 and 2, 2 after 3 to 8), fires the other one.
+* one rail only. Bit k valid resets its comparator (the window wt_k closes, after the rail is held).
+* The step to the next decision follows the pair's ready detection (design review L6): decision k's
+* step latch s_k is set when its comparator's ready (rdy_a for k odd, rdy_b for k even) rises inside
+* its window, and after a fire delay that follows the step (4 delay units after decisions 1 and 2, 2
+* after 3 to 8) fires the other comparator. The comparators' outputs are one-hot (R4), so ready rises
+* once one rail has won.
 * The rising clk loads d and done into the register; two delay units later (>= 0.3 ns at ff_cold,
 * R7) clr clears the bit cells, which stay cleared while clk is high. In cal the DAC outputs stay 0,
 * short = cal and not clk, and the first fire waits twelve units (1.8 ns at ff_cold, R2); out of cal it
 * follows the sampling edge through six gates (0.7 ns at ss_cold).
 *
-* rdy_a, rdy_b: in the port list of the architecture, not used: the sequencer steps on the bit
-* cells' valid, which comes after the bit cell's mutual exclusion, not on the raw ready (R4).
-*
 * Timing per decision (delay unit about 0.24 ns tt, 0.30 ns ss_cold, 0.15 ns ff_cold):
-*   rail -> bit valid (bit cell) + fire delay (units) + window gate and clock tree (four gates).
+*   rail -> ready (pair: NOR, INV) -> rq (two gates) -> step latch (two gates) + fire delay (units)
+*   + window gate and clock tree (four gates).
 .subckt dunsar_sar clk cal rdy_a rdy_b a_p a_n b_p b_n clk_a clk_b
 + bp[7] bp[6] bp[5] bp[4] bp[3] bp[2] bp[1] bp[0]
 + bn[7] bn[6] bn[5] bn[4] bn[3] bn[2] bn[1] bn[0] short
@@ -70,27 +72,73 @@ xb7 a_p a_n v6 clr cal bp[1] bn[1] q7 v7 wt7 vdd vss dunsar_bitcell
 xb8 b_p b_n v7 clr cal bp[0] bn[0] q8 v8 wt8 vdd vss dunsar_bitcell
 xb9 a_p a_n v8 clr vdd b9p b9n q9 done9 wt9 vdd vss dunsar_bitcell
 
-* ---- fire delays (R6): 4 units after decisions 1 and 2 (the 60- and 32-unit steps settle),
-* 2 units after decisions 3 to 8
-xd1a v1  d1a vdd vss dunsar_delay
+* ---- ready into the step latches: out of cal as it comes (two gates); in cal two delay units
+* later (rq = rdy and (not cal or rdy two units ago)), so that the comparator that decided has reset
+* well before the other fires: its reset's kick on the plates, which the short clears with a tail of
+* about 0.19 ns, then decays for about four delay units instead of two (design review R2; design
+* notes, calshort). Conversion in cal is not timed: it only has to end before the rising clk.
+xrqa1 rdy_a rqa1 vdd vss dunsar_delay
+xrqa2 rqa1 rqa2 vdd vss dunsar_delay
+xrqa3 rqa2 rqa2n vdd vss dunsar_inv
+xrqa4 cal rqa2n rqax vdd vss dunsar_nand2
+xrqa5 rdy_a rqax rqan vdd vss dunsar_nand2
+* rq_a drives four set gates
+xrqa6 rqan rq_a vdd vss dunsar_inv m=2
+xrqb1 rdy_b rqb1 vdd vss dunsar_delay
+xrqb2 rqb1 rqb2 vdd vss dunsar_delay
+xrqb3 rqb2 rqb2n vdd vss dunsar_inv
+xrqb4 cal rqb2n rqbx vdd vss dunsar_nand2
+xrqb5 rdy_b rqbx rqbn vdd vss dunsar_nand2
+xrqb6 rqbn rq_b vdd vss dunsar_inv m=2
+
+* ---- step latches (L6): s_k = set by NAND(g_k, rq) while decision k's window is open, held until
+* clr (NAND set-reset pair, reset by clrn low).
+xs1s g1 rq_a s1n vdd vss dunsar_nand2
+xs1q s1n s1b s1 vdd vss dunsar_nand2
+xs1r s1 clrn s1b vdd vss dunsar_nand2
+xs2s g2 rq_b s2n vdd vss dunsar_nand2
+xs2q s2n s2b s2 vdd vss dunsar_nand2
+xs2r s2 clrn s2b vdd vss dunsar_nand2
+xs3s g3 rq_a s3n vdd vss dunsar_nand2
+xs3q s3n s3b s3 vdd vss dunsar_nand2
+xs3r s3 clrn s3b vdd vss dunsar_nand2
+xs4s g4 rq_b s4n vdd vss dunsar_nand2
+xs4q s4n s4b s4 vdd vss dunsar_nand2
+xs4r s4 clrn s4b vdd vss dunsar_nand2
+xs5s g5 rq_a s5n vdd vss dunsar_nand2
+xs5q s5n s5b s5 vdd vss dunsar_nand2
+xs5r s5 clrn s5b vdd vss dunsar_nand2
+xs6s g6 rq_b s6n vdd vss dunsar_nand2
+xs6q s6n s6b s6 vdd vss dunsar_nand2
+xs6r s6 clrn s6b vdd vss dunsar_nand2
+xs7s g7 rq_a s7n vdd vss dunsar_nand2
+xs7q s7n s7b s7 vdd vss dunsar_nand2
+xs7r s7 clrn s7b vdd vss dunsar_nand2
+xs8s g8 rq_b s8n vdd vss dunsar_nand2
+xs8q s8n s8b s8 vdd vss dunsar_nand2
+xs8r s8 clrn s8b vdd vss dunsar_nand2
+
+* ---- fire delays (R6), from the step latches: 4 units after decisions 1 and 2 (the 60- and
+* 32-unit steps settle), 2 units after decisions 3 to 8
+xd1a s1  d1a vdd vss dunsar_delay
 xd1b d1a d1b vdd vss dunsar_delay
 xd1c d1b d1c vdd vss dunsar_delay
 xd1d d1c g2  vdd vss dunsar_delay
-xd2a v2  d2a vdd vss dunsar_delay
+xd2a s2  d2a vdd vss dunsar_delay
 xd2b d2a d2b vdd vss dunsar_delay
 xd2c d2b d2c vdd vss dunsar_delay
 xd2d d2c g3  vdd vss dunsar_delay
-xd3a v3  d3a vdd vss dunsar_delay
+xd3a s3  d3a vdd vss dunsar_delay
 xd3b d3a g4  vdd vss dunsar_delay
-xd4a v4  d4a vdd vss dunsar_delay
+xd4a s4  d4a vdd vss dunsar_delay
 xd4b d4a g5  vdd vss dunsar_delay
-xd5a v5  d5a vdd vss dunsar_delay
+xd5a s5  d5a vdd vss dunsar_delay
 xd5b d5a g6  vdd vss dunsar_delay
-xd6a v6  d6a vdd vss dunsar_delay
+xd6a s6  d6a vdd vss dunsar_delay
 xd6b d6a g7  vdd vss dunsar_delay
-xd7a v7  d7a vdd vss dunsar_delay
+xd7a s7  d7a vdd vss dunsar_delay
 xd7b d7a g8  vdd vss dunsar_delay
-xd8a v8  d8a vdd vss dunsar_delay
+xd8a s8  d8a vdd vss dunsar_delay
 xd8b d8a g9  vdd vss dunsar_delay
 
 * ---- fire windows: decision k's comparator clock is high from g_k until bit k is valid (or clr)

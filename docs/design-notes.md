@@ -290,3 +290,37 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   units (0.3 ns at ff) before the next fire, against the 0.19 ns settling tail of the plates. Open:
   attempt 1 of the row; the next step is a longer fire delay in cal only, or a reset of the deciding
   comparator that does not wait for the next fire (pending row).
+
+## Benches after the review of the first landed chain (design review L1 to L8)
+
+### Every channel record simulated twice (design review L8)
+- Symptom (from the review): `conversion` at ff_cold passed its 60-minute time-out in a clean-clone CI
+  run; its log at ss_cold held two "Initial Transient Solution".
+- Cause: with `.meas` dot lines, ngspice in batch mode runs the netlist's `.tran` again after the
+  control block's `run`.
+- Fix: no bench has a `.meas` dot line; the averages of `conversion` are taken with `meas` in the
+  control block after `run` (the window handed over by `.csparam`), and benches/conversion.py fails
+  a run whose log does not hold exactly one transient.
+
+### The 25 MS/s runs were 20 MS/s runs (found while moving `conversion` to one transient)
+- Symptom: in the netlist signoff writes for the row `conversion_time_25` (`at = {tperiod = "40n"}`),
+  signoff's `.param tperiod=40n` stands before the deck's own `.param tperiod=50n`; ngspice takes the
+  last definition (checked on a two-line deck: 50). So every `conversion` run "at 25 MS/s" in the CI
+  run of 5d6ba46 was a 20 MS/s run, and the figures the README gave for the stretch row were 20 MS/s
+  figures.
+- Cause: the deck gave the period a default in the same name that signoff sets before it.
+- Fix: `conversion` is a command bench (benches/conversion.py) that writes the deck with the period
+  first, from SIGNOFF_TPERIOD when a row sets it and 50 ns otherwise; the deck has no `.param
+  tperiod`. The run folder's conversion.sp shows the period used, and the bench prints it.
+
+### The comparator pair as a schematic leaf: ngspice loses a sub-circuit
+- Symptom: with dunsar_comppair listed as a leaf cell (its schematic the SPICE level), `conversion`
+  at tt stopped with "unknown subckt ... dunsar_comppair".
+- Cause: signoff writes the pair's sub-cells (dunsar_comp, dunsar_nor2, dunsar_inv) beside the pair
+  and again as cells of their own; ngspice ignores the second definition of dunsar_inv ("redefinition
+  ... ignored") and, in this netlist, loses the sub-circuit that follows it (the pair). Removing the two
+  repeated definitions by hand made the same netlist run. A small deck with a repeated definition did
+  not show it, so the exact condition is not known.
+- Fix: the pair stays a SPICE level included by the decks (as before) until it is drawn; its
+  extraction is flat, with no sub-cells to repeat. The benches on the pair (offset, trim, comparator)
+  include its level only while signoff's netlist has no dunsar_comppair (benches/offsetlib.py).

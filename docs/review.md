@@ -1,7 +1,8 @@
 # Review table
 
-Each finding of the design review of the architecture (R1 to R8), and each case of the second review
-of the plan, with the test or run that covers it and its last result. "Last result" names the run;
+Each finding of the design review of the architecture (R1 to R8), of the review of the first landed
+chain (L1 to L8), each case of the second review of the plan, and the serious finds of our own, with
+the test or run that covers it and its last result. "Last result" names the run;
 "not run" means what it says.
 
 ## Design review of the architecture
@@ -31,3 +32,22 @@ with the code. With the inputs shorted, a decision with outp = 1 says Vos < 0: t
 the trial bit is kept; outp = 0 clears it; a tie keeps the bit. `cal` = 1 adds one trim unit on the
 `inn` side, lowering Vos by half a step, so the search ends with |Vos| within half a step (rounding).
 In a conversion's raw decisions, d = 1 is outp = 1 (topp was higher).
+
+## Review of the first landed chain (L1 to L8)
+
+| ID | finding | covered by | last result |
+|---|---|---|---|
+| L1 | the trim drifts with temperature after start-up | `offset` bench: after the search at the corner's temperature, the residual of the same sample at the other end of -40 to 100 C, own figure `drift_mv` (row `offset_drift`, printed, no limit); recalibration request `recal` in the calibration logic (next issue) | LAST_L1 |
+| L2 | calibration and conversion see different plate common modes | `offset` searches at the plates' common mode in calibration and gives the worst residual over the common modes of conversion (bench parameters VCM_CAL, VCM_CONV, chosen from what `calshort` and `conversion` print as cm_fire_min_v / cm_fire_max_v) | LAST_L2 |
+| L3 | the majority vote is never exercised | odd vote counts (A 15, B 11; A 25, B 19 on the last two bits), each comparator's noise from the `noise` bench's .noise estimate applied as a seeded random input a decision in `offset`; `noise` bench prints `noise_uv` | LAST_L3 |
+| L4 | the conversion check passes codes 1 LSB off, and clipping | `conversion`: a code is wrong more than 0.75 LSB from the fitted line; own rows `code_errors` (tightened) and `full_scale` (at least 1.2 Vpp) | LAST_L4 |
+| L5 | kickback on floating plates is seen only in conversion | L4's check on the extracted pair at every corner | LAST_L5 |
+| L6 | the pair's ready gates drive nothing | `dunsar_sar`: step latches set by the pair's `rdy_a`/`rdy_b` start each fire delay; the bit cells keep their one-rail capture; rows `conversion_time`, `code_errors` at every corner | LAST_L6 |
+| L7 | one source per block | `cells/gen/` removed with the header that forbade editing the schematics; the committed schematics are the sources (their netlists were compared byte for byte before and after) | done |
+| L8 | every conversion record simulated twice | no `.meas` dot lines; `conversion` is a command that fails a run whose log holds other than one transient; own rows that need every corner on the 25 MS/s runs; CPU-minutes a bench in the design notes | LAST_L8 |
+
+## Finds of our own
+
+| ID | finding | covered by | last result |
+|---|---|---|---|
+| F1 | the 25 MS/s rows ran at 20 MS/s: the `conversion` deck's own `.param tperiod=50n` stood after the one signoff writes for `at = {tperiod = "40n"}`, and ngspice takes the last definition; the README's 25 MS/s figures of the CI run of 5d6ba46 were 20 MS/s figures | `conversion` is a command bench that puts the period first from SIGNOFF_TPERIOD (50 ns otherwise) and prints it; the deck has no period of its own | LAST_F1 |
