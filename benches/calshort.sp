@@ -14,7 +14,9 @@
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14 klu
 .include benches/channel_fixture.sp
 
-.tran 20p {tstop}
+* step limit 100 ps (as the other channel benches; the tolerances above set the step near the edges):
+* ff_hot gave 8.412 uV against 8.414 uV with a 20 ps limit, in 20 instead of 24 CPU-minutes
+.tran 20p {tstop} 0 100p
 .control
 set num_threads=1
 save v(clk) v(xdut.topp) v(xdut.topn) v(xdut.clk_a) v(xdut.clk_b) v(xdut.short)

@@ -324,3 +324,41 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
 - Fix: the pair stays a SPICE level included by the decks (as before) until it is drawn; its
   extraction is flat, with no sub-cells to repeat. The benches on the pair (offset, trim, comparator)
   include its level only while signoff's netlist has no dunsar_comppair (benches/offsetlib.py).
+
+### noise bench: the comparator's input-referred noise (an estimate)
+- Method (benches/noiselib.py): comparator A of the pair at the start of integration (clk high,
+  integration and latch nodes held at vdd by 1 MH inductors that are open in the sweep), `.noise`
+  from the differential input to v(xp) - v(xn), integrated from 1 kHz to 1/(2 T_int), with T_int from
+  a transient at the corner (clk edge to the latch nodes' common mode 5 % of vdd below vdd). The
+  latch's own noise and the second phase are left out.
+- Figures (noise/CORNER, signoff sim, schematic): tt 299.8, ss_cold 246.0, ss_hot 335.9, ff_cold
+  264.0, ff_hot 345.8 uV rms (architecture budget 400 uV). T_int 0.17 to 0.31 ns. Sensitivity at tt:
+  ending T_int at a 10 % drop gives 288 uV, at 20 % 265 uV; a 1 Hz lower limit 303 uV.
+- CPU: about 0.14 CPU-minutes a corner.
+
+### cdac bench: the MSB step settles slowly at ss_cold
+- Symptom: the first version of the bench switched each step for 3 ns; its worst DNL at ss_cold was
+  0.186 LSB against 0.041 LSB at tt with the same draws, and the step still moved by up to 0.76 LSB
+  between 1.5 and 3 ns.
+- Cause: at 1.62 V and -40 C the nfet_01v8_lvt drivers to vref settle with about 0.5 ns, and the step
+  kicks the held halves (a scratch waveform run with an ideal vref: the MSB step overshoots about
+  9 LSB at 0.3 ns after the bit line rises, 2 LSB at 1 ns, 0.4 LSB at 2 ns, 0.17 LSB at 3 ns).
+- Fix (bench): each step is held 6 ns before it is read (0.02 LSB left). Worst DNL over 10 samples:
+  tt 0.041, ss_cold 0.039, ss_hot 0.0385, ff_cold 0.043, ff_hot 0.043 LSB (cdac/CORNER, signoff sim,
+  samples 10, schematic). About 0.5 CPU-minutes a sample.
+- What it means for the design: the fire delay after decision 1 is 4 delay units (about 1.2 ns at
+  ss_cold), where the MSB step is still about 2 LSB out; decisions 2 to 5 absorb it (about +-3 LSB of
+  redundancy). `conversion` at ss_cold shows no code off (worst 0.57 LSB from the fitted line).
+
+### calshort: the other comparator's reset left 55 uV on the plates at ff_hot (attempt 2 of plate_difference)
+- Symptom (CI run of 5d6ba46): plate_diff_uv 55.2 at ff_hot (own limit 50 uV); fires 4 to 9 carried a
+  fixed alternating -53/+35/+55 uV, left by the reset of the comparator that had just decided, two
+  delay units (0.3 ns at ff) before the next fire, against the plates' 0.19 ns settling tail.
+- Attempt 1 (that run): the first fire's wait of twelve delay units in cal; it cleaned the first fire
+  only.
+- Attempt 2 (this change, spice/dunsar_sar.spice): in cal only, the ready that sets the step latch
+  is held back two delay units (rq = rdy and (not cal or rdy two units earlier)), so the comparator
+  that decided resets about four delay units before the next fire instead of two; out of cal the
+  path is two gates longer. Figures (calshort/CORNER, signoff sim, schematic): tt 5.745 uV (33.7
+  before), ff_hot 8.414 uV (55.2 before). The plates' common mode at the fires in cal: tt 0.873 to
+  0.874 V, ss_cold 0.886 V, ff_hot 0.854 to 0.857 V.
