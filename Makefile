@@ -1,9 +1,11 @@
 # Dunsar: netlists, benches, sign-off and tests.
 #   make netlists                 xschem leaves -> build/cells/NAME.spice
+#   make layout                   the comparator pair's GDS (Magic, layout/dunsar_comppair.tcl)
 #   make bench BENCH=conversion CORNER=tt    one bench at one corner (signoff sim)
 #   make tone                     a 128-sample near-Nyquist tone through the chain at typical
 #   make pytest                   the Python tests
-#   make signoff                  the whole sign-off (many minutes)
+#   make signoff                  the whole sign-off: the comparator pair drawn (signoff/comppair.toml)
+#                                 and the channel (signoff/dunsar.toml); many minutes
 #   make test                     netlists, Python tests and the whole sign-off: what CI runs
 SHELL   := /bin/bash
 VENV    := .venv
@@ -35,19 +37,25 @@ build/cells/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
 	$(XSCHEM) -o build/cells -N $*.spice $< > build/cells/$*.log 2>&1 || { cat build/cells/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
-bench: netlists $(VENV)/.done
+bench: netlists layout $(VENV)/.done
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-tone: netlists $(VENV)/.done
+tone: netlists layout $(VENV)/.done
 	signoff sim $(CONFIG) tone --corner tt
 
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q model/tests
 
-signoff: netlists $(VENV)/.done
-	signoff run $(CONFIG)
+# both configurations run, and both verdicts count
+signoff: netlists layout $(VENV)/.done
+	status=0; \
+	signoff run signoff/comppair.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	exit $$status
 
 test: netlists pytest signoff
+
+include layout/layout.mk
 
 clean:
 	rm -rf build

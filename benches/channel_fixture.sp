@@ -1,8 +1,8 @@
 * Channel fixture, included by the channel benches (conversion, tone, calshort).
 * The deck sets: tperiod, ttrack (12.5 ns), mtone and ntone (a coherent tone of mtone cycles in ntone
 * samples), calv (0 or vdd); phase (degrees, default 20) places the tone. The trims stand at the fixed
-* code 32 (100000) on both comparators.
-.include spice/dunsar_comppair.spice
+* code 32 (100000) on both comparators. The comparator pair is a leaf cell that signoff supplies (its
+* layout's extraction, capacitance only); the SAR and channel levels are included here.
 .include spice/dunsar_sar.spice
 .include spice/dunsar_channel.spice
 .param fin={mtone/(ntone*tperiod)}

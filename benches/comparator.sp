@@ -7,7 +7,7 @@
 * design review R4); t_ready_ns: the slowest clock edge to the pair's ready (rdy_a, rdy_b, its own
 * NOR and inverter) of x1 and x2 (10 uV); t_ready_100uv_ns: the same for x3 (budget 1.2 ns at
 * ss_cold). One transient; measurements in the control block (a .meas line would rerun it).
-.include spice/dunsar_comppair.spice
+* The pair is a leaf cell that signoff supplies: its extraction (capacitance only) from the layout.
 .option num_threads=1
 .param tper=5n thigh=2.4n
 vdd vdd 0 {vdd}

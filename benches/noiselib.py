@@ -49,8 +49,9 @@ class NoiseError(RuntimeError):
     pass
 
 
-def _dut(cell, vdd, code, cal):
-    """Source and instance lines of one comparator evaluating on clka, and its internal node prefix."""
+def _dut(cell, vdd, code, cal, flat=False):
+    """Source and instance lines of one comparator evaluating on clka, and its internal node prefix
+    (flat: the pair's extracted netlist, where comparator A's nets are named xca_NET)."""
     trims = [f"vt{i} t{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6)]
     tnames = " ".join(f"t{i}" for i in range(5, -1, -1))
     lines = trims + [f"vcal cal 0 {vdd if cal else 0}"]
@@ -58,12 +59,21 @@ def _dut(cell, vdd, code, cal):
         # B sits in reset (clk_b low) with A's trim code; its input gates load inp and inn
         lines += ["vclkb clkb 0 0",
                   f"xdut inp inn clka clkb cal {tnames} {tnames} ap an bp bn rdya rdyb vdd 0 dunsar_comppair"]
-        return lines, "xdut.xca."
+        return lines, "xdut.xca_" if flat else "xdut.xca."
     if cell == "dunsar_comp":
         # the pair's ready gate and a bit cell input, about 4 fF per output (as in offsetlib)
         lines += [f"xdut inp inn clka cal ap an {tnames} vdd 0 dunsar_comp", "clp ap 0 4f", "cln an 0 4f"]
         return lines, "xdut."
     raise NoiseError(f"noiselib: no fixture for cell {cell}")
+
+
+def _with_includes(path):
+    """A netlist's text with the files it includes (one level) appended."""
+    text = open(path).read()
+    for m in re.finditer(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.M | re.I):
+        if os.path.isfile(m.group(1)):
+            text += open(m.group(1)).read()
+    return text
 
 
 def _run(work, name, lines):
@@ -102,7 +112,9 @@ def estimate_uv(work, vdd, vcm, header, netlist, cell="dunsar_comppair", code=32
     flicker_nv_1mhz (at 1 MHz). Decks and logs: {tag}_tint.sp/.log and {tag}_noise.sp/.log.
     """
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
-    dut, pre = _dut(cell, vdd, code, cal)
+    text = _with_includes(netlist)
+    flat = re.search(r"^\s*\.subckt\s+dunsar_comppair\s", text, re.M | re.I) is not None and "xca_xp" in text
+    dut, pre = _dut(cell, vdd, code, cal, flat)
     common = [f".include {header}", f".include {netlist}", ".option num_threads=1", ".options sparse",
               f"vdd vdd 0 {vdd}", f"vcm cm 0 {vcm}",
               "ep inp cm d 0 0.5", "en inn cm d 0 -0.5"] + dut

@@ -2,7 +2,7 @@
 """offset bench (command, cell dunsar_comppair): the start-up calibration search on the comparator pair.
 
 The search is the architecture's (section Calibration), run on comparators A and B of one pair in
-parallel, inputs shorted at the plates' common mode in calibration (VCM_CAL) and cal = 1 (the
+parallel, inputs shorted at the plates' common mode in calibration (VCM_CAL, from the table CM) and cal = 1 (the
 half-step unit, so the search rounds: design review R1). For each trim bit, MSB first: set the trial
 code (bit = 1), discard one decision, take the votes (A 15, B 11; on the last two bits A 25, B 19:
 odd counts, design review L3) and keep the bit when the votes for outp = 1 outnumber those for
@@ -27,15 +27,27 @@ sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import offsetlib as ol  # noqa: E402
 import noiselib  # noqa: E402
 
-# The plates' common mode at the fires (V): in calibration (the short's channel charge lowers it), and
-# the range it takes in conversion, chosen to cover what `calshort` and `conversion` print
-# (cm_fire_min_v, cm_fire_max_v) at every corner (design notes, offset bench).
-VCM_CAL = 0.885
-VCM_CONV = (0.875, 0.892)
+# The plates' common mode at the fires (V) at each corner: in calibration (the short's channel charge
+# lowers it) and the range it takes in conversion, chosen to cover what `calshort` (cal) and
+# `conversion` (25 MS/s) print as cm_fire_min_v and cm_fire_max_v (signoff sim, schematic pair; design
+# notes, offset bench). ff_cold's conversion range was not measured: it spans ff_hot's and tt's. A
+# corner not in the table (the crossed corners) takes the widest pairing: the lowest calibration and
+# both ends of every conversion range.
+CM = {  # corner: (calibration, (conversion low, conversion high))
+    "tt": (0.8735, (0.877, 0.883)),
+    "ss_cold": (0.8858, (0.887, 0.892)),
+    "ss_hot": (0.8808, (0.885, 0.889)),
+    "ff_cold": (0.8609, (0.867, 0.884)),
+    "ff_hot": (0.8550, (0.868, 0.873)),
+}
+ENVELOPE = (min(c for c, _ in CM.values()), (min(lo for _, (lo, _) in CM.values()),
+                                             max(hi for _, (_, hi) in CM.values())))
 VOTES = {bit: ({"a": 25, "b": 19} if bit < 2 else {"a": 15, "b": 11}) for bit in range(6)}
 TEMP_ENDS = (-40.0, 100.0)   # the specification's temperature range
 
 work, vdd, vcm, temp = ol.setup()
+corner = ol.env("SIGNOFF_CORNER")
+VCM_CAL, VCM_CONV = CM.get(corner, ENVELOPE)
 try:
     est = noiselib.estimate_uv(work, vdd, vcm, ol.env("SIGNOFF_HEADER"), ol.pair_netlist_file(),
                                cell="dunsar_comppair", tag="offset_noise")
@@ -99,6 +111,8 @@ for c in ol.COMPS:
 residual = max(abs(vos[(t, c)]) for t in tags for c in ol.COMPS)
 drift = max(abs(vos[("drift", c)]) for c in ol.COMPS)
 before = max(abs(0.5 * (vos[("c31", c)] + vos[("c32", c)])) for c in ol.COMPS)
+print(f"# common modes: search at {VCM_CAL} V, residual at {VCM_CONV} V"
+      f"{'' if corner in CM else ' (corner not in the table: the widest pairing)'}")
 print(f"# noise applied to the votes: {sigma * 1e6:.1f} uV rms a decision (the noise bench's estimate)")
 print(f"residual_mv = {residual * 1e3:.4f}")
 print(f"before_mv = {before * 1e3:.4f}")

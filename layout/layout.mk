@@ -1,0 +1,19 @@
+# Layout of the comparator pair (included from the Makefile).
+#   make layout        build/gds/dunsar_comppair.gds from layout/dunsar_comppair.tcl (Magic, kit device generators)
+#   make layout-png    docs/comppair-layout.png from that GDS
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/gds/dunsar_comppair.gds
+
+build/gds/dunsar_comppair.gds: layout/dunsar_comppair.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/dunsar_comppair.tcl < /dev/null > build/gds/dunsar_comppair.log 2>&1 \
+		|| { tail -20 build/gds/dunsar_comppair.log; exit 1; }
+	@grep -q '^dunsar_comppair: ' build/gds/dunsar_comppair.log || { tail -20 build/gds/dunsar_comppair.log; exit 1; }
+	@test -s $@
+
+layout-png: build/gds/dunsar_comppair.gds
+	$(PYTHON_EXE) layout/png.py $< docs/comppair-layout.png
