@@ -362,3 +362,53 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
   path is two gates longer. Figures (calshort/CORNER, signoff sim, schematic): tt 5.745 uV (33.7
   before), ff_hot 8.414 uV (55.2 before). The plates' common mode at the fires in cal: tt 0.873 to
   0.874 V, ss_cold 0.886 V, ff_hot 0.854 to 0.857 V.
+
+## Comparator pair layout (layout/dunsar_comppair.tcl; signoff/comppair.toml)
+The pair is drawn by a Magic script with the kit's device generators: rows of devices, B the mirror of
+A about the pair's axis, straight buses and tracks; the script refuses to build where two nets would
+meet in a shared channel. Input pairs M1/M2 as two 5/0.2 halves each, A B B A between 5/0.2 dummies
+(gate, source and drain on vss); tail two 4/0.15; in each varactor row a bit's units are the fingers
+of one device (nf 8, 4, 2, 1) on a poly bar; rows P P N N N N P P, so the xp and xn units of each bit
+share one centroid. Figures (`signoff run signoff/comppair.toml`, build/h1/so_final2): DRC clean in
+KLayout's deck and Magic's full rules, LVS clean (134 devices, 25 ports), area 6374.1 um2
+(39.2 x 162.5 um), wiring 1248.45 fF (vss 648, vdd 530), A and B extract alike.
+
+### Extracted pair much slower than the schematic
+- Symptom: first cut, pair clock-to-ready 0.928 ns at tt against 0.654 ns on the schematic.
+- Cause: 67 fF of wiring on each integration node, 19 fF of it xp-xn coupling between gate buses
+  running side by side over eight rows.
+- Fix: whole rows for a node (P P N N N N P P), one shared gate channel a row pair, contactless
+  fingers on a poly bar, mirrored track columns with empty neighbours: 22.5 / 21.6 fF on xp / xn.
+
+### Layout offset larger than the 0.1 mV input
+- Symptom: +0.1 mV and -0.1 mV decided alike.
+- Cause: xp carried 43.6 fF and xn 40.2 fF of wiring.
+- Fix: xp/xn and la/lb on mirrored fixed columns with equal track lengths, the clock track on the
+  comparator's axis; 0.93 fF of imbalance left, inside the trim's reach. An asymmetric version looked
+  faster on the bench only because its offset added to the input; the symmetric one is kept.
+
+### Ready stage twice as slow as the schematic at ss_cold
+- Cause: rdyb ran through three channels (4.9 fF).
+- Fix: NOR2 and inverter in their own pair of rows, drains and the inverter's gate in one channel:
+  rdyb 3.2 fF.
+
+### DRC and LVS on the way
+- 1072 poly.2 and 64 diff/tap.3 errors: for fingers under 0.26 um the generator forces alternating
+  gate contacts and the finger pitch is 0.48 um; fix: `min_allc 0` and a 0.48 um pitch.
+- LVS 102 nfet classes against 82: the poly bar stopped 0.5 um short of its contact; it now reaches it.
+- LVS a_p shorted to a_n: mirrored nets shared a bus level where their spans overlapped; pairs share a
+  level only where their spans are apart.
+
+### pair_ready missed at ss_cold on the drawn pair (own row, max 1.2 ns) - open
+- Figures (pair/CORNER, extracted): tt 0.893, ss_cold 1.339, ff_hot 0.700 ns; the schematic gives tt
+  0.654, ss_cold 1.001 ns.
+- Where the time goes at ss_cold (scratch decks build/h1/dbg, one net group's wiring removed at a
+  time, A's first decision): xp/xn removed 1.150 ns; a_p/a_n/np/nn (8.4 fF each) 1.162 ns; la/lb
+  1.232 ns; rdyb/rdy 1.260 ns. Schematic what-ifs on the same wiring: SR stage, NOR2 and inverter
+  twice as wide 1.158 ns; XMCP/XMCN removed 1.296 ns.
+- Attempts (layout): 1, first cut (tt 0.928 ns); 2, rows per node and shared gate channels (xp/xn
+  22.5 fF); 3, ready gates in their own rows (rdyb 3.2 fF): ss_cold 1.339 ns. Left open
+  (signoff/pending): the next step is the wider output stage and ready gates, drawn.
+- The channel's own loads are heavier than the row's bench (a_p drives five bit cells, about 10 fF;
+  rdy the SAR's ready path), so the channel's decisions are slower than this row shows; the
+  conversion rows judge them.
