@@ -4,7 +4,7 @@ benches/conversion.py runs the deck and then this; it reads conversion_waves.txt
 the deck echoed into conversion.log, from the run folder. A
 conversion n samples at the n-th falling clk; its time is from that edge (vdd/2) to the ninth
 decision (the SAR's done9 rising through vdd/2); its code is what the output register shows after
-the next rising clk. The held input is the top plates' difference just before the first fire.
+the next rising clk. The held input is the top plates' difference 100 ps before the first fire.
 A least-squares line of code on held input gives the channel's gain and offset; a code is wrong when
 it lies more than 0.75 LSB from that line (0.5 LSB of quantization and 0.25 for reading the held
 input: design review L4), so a code 1 LSB off fails. The line's slope gives the channel's
@@ -22,6 +22,9 @@ from model.metrics import WEIGHTS
 NWARM = deck_param("conversion.sp", "nwarm")   # warm-up periods of the deck
 NCONV = deck_param("conversion.sp", "ntone")
 NAMES = ["clk", "topp", "topn", "clk_a", "clk_b", "done9", "done"] + [f"d{k}" for k in range(8, -1, -1)]
+# the held input is read this long before comparator A's clock crosses vdd/2 at the first fire: 20 ps
+# read part of A's kickback at the sf crossings (design notes, crossed corners)
+T_HELD = 100e-12
 
 
 def analyse(d):
@@ -46,7 +49,7 @@ def analyse(d):
         f = fire[(fire > ts) & (fire < tr)]
         if f.size == 0:
             raise BenchError(f"conversion {n}: comparator A never fired")
-        held.append(float(value_at(t, w["topp"] - w["topn"], f[0] - 20e-12)))
+        held.append(float(value_at(t, w["topp"] - w["topn"], f[0] - T_HELD)))
         dn = done9[(done9 > ts) & (done9 < tr)]
         tconv.append(dn[0] - ts if dn.size else np.inf)
         tread = tr + 5e-9                                  # the register's outputs, settled

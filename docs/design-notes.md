@@ -412,3 +412,75 @@ KLayout's deck and Magic's full rules, LVS clean (134 devices, 25 ports), area 6
 - The channel's own loads are heavier than the row's bench (a_p drives five bit cells, about 10 fF;
   rdy the SAR's ready path), so the channel's decisions are slower than this row shows; the
   conversion rows judge them.
+
+## Offset, trim and comparator benches on the pair (design review L1 to L3, L6)
+
+### What the offset bench does now
+- On one dunsar_comppair (its extraction since it is drawn): A and B share the inputs and decide in
+  turn in 4 ns slots (A from 0.15 ns, B from 2.15 ns, each read 1.7 ns after its edge), vd switched
+  between A's and B's value at 2.0 ns while A is in reset.
+- Search at the plates' common mode in calibration, with cal = 1; votes A 15, B 11 (A 25, B 19 on
+  the last two bits), the majority of outp = 1 keeps the bit; each decision sees a Gaussian input of
+  the corner's .noise estimate (benches/noiselib.py, computed in the same run), seeded per sample.
+- Residual: cal = 0, no noise, at both ends of the conversion common-mode range; before: mean of
+  Vos(31) and Vos(32) at vcm; drift: the same sample at the other end of -40 to 100 C (100 C from
+  27 C) at the low conversion common mode.
+- Common modes per corner (benches/offset.py, table CM), from calshort (cal) and conversion (25 MS/s)
+  on the schematic pair: tt cal 0.873 to 0.874, conversion 0.878 to 0.882 V; ss_cold 0.886 / 0.888 to
+  0.891; ss_hot 0.880 to 0.881 / 0.886 to 0.889; ff_cold cal 0.860 to 0.862 (conversion not measured:
+  ff_hot's to tt's range); ff_hot 0.854 to 0.857 / 0.868 to 0.873 V. The short's channel charge
+  lowers the plates in calibration most at ff (about 15 mV below conversion at ff_hot).
+
+### Run time of the offset bench
+- Symptom: with the search as above on 5 ns slots, 16-step bisections everywhere and a 10 ps step
+  in the vote runs, a sample took about 5 CPU-minutes (offset/tt, 2 samples, signoff sim): 50 samples
+  and the R1 fault's 50 more would have been about 500 CPU-minutes of a CI run.
+- Fix: 4 ns slots; the vote runs at the same 20 ps step limit as the bisections; bisections next to
+  a known value where one is known (the residual within 8 mV of zero in 12 halvings, the second
+  common mode within 2 mV, the drift within 10 mV, Vos(32) next to Vos(31)): 2.2 CPU-minutes a sample
+  at ss_cold on the schematic pair.
+- On the drawn pair, Magic's extraction (828 MOS lines, each finger a device) took about five times
+  as long again (offset/ff_hot, 2 samples, stopped after 11 CPU-minutes half done); the channel's
+  benches now simulate the extraction with parallel fingers merged into devices with m
+  (layout/merge_parallel.py; same wiring capacitance): 2 samples in about 2.5 minutes.
+
+### First figures (signoff sim, 2 samples)
+- Schematic pair, tt: residual 0.643 and 0.652 mV, before 8.6 and 9.0 mV, noise 300 uV rms applied
+  (common modes then 0.885 / 0.885 to 0.900 V). ss_hot: residual 0.222 and 0.742 mV; drift to -40 C
+  2.41 mV. ss_cold: residual 0.348 and 0.389 mV, drift to 100 C 3.55 mV.
+- Drawn pair (merged extraction), ff_hot with the per-corner common modes: residual 1.148 and 0.389 mV
+  (comparator A of sample 1: 1.002 mV at 0.868 V and 1.148 mV at 0.873 V, after a search at 0.855 V
+  that ended at code 42), before 12.6 and 5.9 mV, drift to -40 C 1.74 and 1.14 mV. The calibration
+  to conversion common-mode step costs most of the margin at ff_hot.
+
+## Crossed corners (signoff/crossed.toml; the issue "Crossed corners")
+Each block's shortest bench, once a crossing, by hand outside CI:
+`signoff sim signoff/crossed.toml BENCH --corner NAME` (run folders build/h3/BENCH_NAME). Crossings:
+sf and fs at 1.62 and 1.98 V and at -40 and 100 C; ff at 1.62 V, 100 C (ff_lv_hot); ss at 1.98 V,
+-40 C (ss_hv_cold); ff transistors with high res and cap at 1.98 V, -40 C (ff_rchigh); ss
+transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion runs at 25 MS/s.
+
+| crossing | sampler THD dBc | stress V | pair both_high ns / ready 0.1 mV ns | conversion done / wrong / worst dev LSB / t_conv ns |
+|---|---|---|---|---|
+| sf_lv_cold | -86.86 | 1.814 | 0 / 0.814 | 32 / **2** / 0.857 / none printed |
+| sf_lv_hot | -80.39 | 1.755 | 0 / 0.686 | 32 / 0 / 0.514 / 21.46 |
+| sf_hv_cold | -77.49 | **2.076** | 0 / 0.599 | 32 / **1** / 0.764 / none printed |
+| sf_hv_hot | -73.71 | **2.095** | 0 / 0.568 | 32 / 0 / 0.517 / 17.14 |
+| fs_lv_cold | -92.38 | 1.887 | 0 / 0.964 | 32 / 0 / 0.710 / 19.82 |
+| fs_lv_hot | -79.14 | 1.864 | 0 / 0.815 | 32 / 0 / 0.504 / 23.11 |
+| fs_hv_cold | -72.56 | **2.267** | 0 / 0.811 | 32 / 0 / 0.508 / 18.68 |
+| fs_hv_hot | -72.30 | **2.085** | 0 / 0.712 | CROSS_FS_HV_HOT |
+| ff_lv_hot | -83.45 | 1.730 | 0 / 0.637 | 32 / 0 / 0.549 / 16.81 |
+| ss_hv_cold | -75.37 | **2.215** | 0 / 0.833 | 32 / 0 / 0.601 / 17.20 |
+| ff_rchigh | -75.49 | **2.123** | 0 / 0.548 | 32 / 0 / 0.559 / 12.06 |
+| ss_rclow | -90.67 | 1.885 | 0 / 1.067 | 32 / 0 / 0.572 / 23.12 |
+
+- The sampler's THD holds everywhere (worst -72.3 dBc against -52). Its device stress exceeds
+  1.98 V at every crossing at 1.98 V supply, as at ff (own row device_stress, pending): worst
+  2.267 V at fs_hv_cold.
+- The comparator pair (schematic, comparator bench) stays one-hot everywhere; its clock-to-ready at
+  0.1 mV stays under the 1.2 ns budget on the schematic (worst 1.067 ns at ss_rclow).
+- The channel misses the own row code_errors at sf_lv_cold (2 codes, worst 0.857 LSB from the line)
+  and sf_hv_cold (1 code, 0.764 LSB): slow NMOS against fast PMOS when cold. Listed in
+  signoff/pending; not mended in this change.
+- The cdac bench's DNL at the crossings it was run at stays far inside 0.5 LSB.
