@@ -46,11 +46,13 @@ tone: netlists layout $(VENV)/.done
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q model/tests
 
-# both configurations run, and both verdicts count
+# both configurations run, side by side (the pair's is short), and both verdicts count
 signoff: netlists layout $(VENV)/.done
 	status=0; \
-	signoff run signoff/comppair.toml || status=$$?; \
+	signoff run signoff/comppair.toml > build/comppair.signoff.log 2>&1 & pair=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
+	wait $$pair || status=$$?; \
+	cat build/comppair.signoff.log; \
 	exit $$status
 
 test: netlists pytest signoff

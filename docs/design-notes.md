@@ -469,7 +469,7 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
 | fs_lv_cold | -92.38 | 1.887 | 0 / 0.964 | 32 / 0 / 0.710 / 19.82 |
 | fs_lv_hot | -79.14 | 1.864 | 0 / 0.815 | 32 / 0 / 0.504 / 23.11 |
 | fs_hv_cold | -72.56 | **2.267** | 0 / 0.811 | 32 / 0 / 0.508 / 18.68 |
-| fs_hv_hot | -72.30 | **2.085** | 0 / 0.712 | CROSS_FS_HV_HOT |
+| fs_hv_hot | -72.30 | **2.085** | 0 / 0.712 | not run (the time set for the crossings ran out) |
 | ff_lv_hot | -83.45 | 1.730 | 0 / 0.637 | 32 / 0 / 0.549 / 16.81 |
 | ss_hv_cold | -75.37 | **2.215** | 0 / 0.833 | 32 / 0 / 0.601 / 17.20 |
 | ff_rchigh | -75.49 | **2.123** | 0 / 0.548 | 32 / 0 / 0.559 / 12.06 |
@@ -477,10 +477,71 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
 
 - The sampler's THD holds everywhere (worst -72.3 dBc against -52). Its device stress exceeds
   1.98 V at every crossing at 1.98 V supply, as at ff (own row device_stress, pending): worst
-  2.267 V at fs_hv_cold.
+  2.267 V at fs_hv_cold. Where: at power-up, at the end of the supply ramp and the first clock edges
+  (XMCHG Vgs 2.267 V at fs_hv_cold and 2.215 V at ss_hv_cold; XMQ1/XMQ2 Vgs 2.095 V at sf_hv_hot,
+  2.123 V at ff_rchigh), and in steady running 2.06 to 2.09 V from the bootstrap switch's inverter
+  overshoot (enr vdd + 0.09 V, enb2 -0.08 V) and yb's undershoot (-0.07 V) at the clock edges.
+  Not mended in this change; the six crossings are listed in signoff/pending.
 - The comparator pair (schematic, comparator bench) stays one-hot everywhere; its clock-to-ready at
   0.1 mV stays under the 1.2 ns budget on the schematic (worst 1.067 ns at ss_rclow).
-- The channel misses the own row code_errors at sf_lv_cold (2 codes, worst 0.857 LSB from the line)
-  and sf_hv_cold (1 code, 0.764 LSB): slow NMOS against fast PMOS when cold. Listed in
-  signoff/pending; not mended in this change.
-- The cdac bench's DNL at the crossings it was run at stays far inside 0.5 LSB.
+- The channel missed the own row code_errors at sf_lv_cold (2 codes, worst 0.857 LSB from the line)
+  and sf_hv_cold (1 code, 0.764 LSB). Cause (read from the saved waves): the bench read the held input
+  20 ps before comparator A's clock crossed vdd/2 at the first fire, where A's kickback had already
+  begun at the sf crossings (sf_hv_cold conversion 6: -380.01 mV 0.1 ns before the fire, -378.10 mV
+  read, 0.40 LSB into the kick); the decisions themselves follow the plates. Fix (bench): the held
+  input is read 100 ps before the fire. The same waves then give 0 wrong codes, worst 0.640 LSB at
+  sf_lv_cold, 0.524 at sf_hv_cold, 0.632 at fs_lv_cold; at the locked corners the CI run's ss_cold and
+  ss_hot waves give 0.466 and 0.469 LSB (0.491 and 0.488 with the 20 ps read).
+- Which pair the conversion crossings simulated: the schematic at ss_rclow, sf_lv_cold, fs_lv_cold,
+  ff_rchigh, ss_hv_cold, ff_lv_hot; Magic's extraction at sf_lv_hot, fs_lv_hot; the merged extraction
+  at sf_hv_cold, fs_hv_cold, sf_hv_hot. The sampler and comparator crossings ran on the schematics.
+- Not run: conversion at fs_hv_hot; cdac at sf_hv_cold, fs_hv_cold, sf_hv_hot, fs_hv_hot; the
+  comparator bench on the drawn pair at the crossings.
+- CPU: sampler about 3, comparator about 1.5, cdac (10 samples) about 5, conversion 14 to 20
+  CPU-minutes a crossing (36 at sf_hv_cold on the extraction, 41 at ff_rchigh).
+- The cdac bench's DNL at the crossings it was run at (sf_lv_cold, sf_lv_hot, fs_lv_cold, fs_lv_hot,
+  ff_lv_hot, ss_hv_cold, ff_rchigh, ss_rclow): 0.038 to 0.043 LSB, far inside 0.5 LSB.
+
+### calshort on the drawn pair: about 100 uV at every fire (plate_difference missed again) - open
+- Symptom (CI run of 3115441, calshort/tt): plate_diff_uv 111.4 at tt, 98.4 ss_cold, 109.1 ss_hot,
+  where the schematic pair gave 5.7, 8.4 (ff_hot), 6.4 (ss_hot), 11.5 (ff_cold) uV. Every fire of A
+  and of B reads -95 to -111 uV, the first fire of a conversion too.
+- Cause (read from that run's waves at tt): the short has settled the plates to 0.1 uV 3.4 ns after
+  the sampling edge; 0.24 ns later, when the comparator's clock crosses 10 % of vdd (the bench's
+  fire instant), the plates are already -111 uV apart: the clock edge of the drawn comparator couples
+  about 1 fF more to one plate net than to the other (0.18 V x 1 fF / 1.6 pF = 110 uV). A and B kick
+  the same way, so it is the plate buses' routing past the clock tracks, not one comparator. The
+  schematic pair has no such asymmetry. The kick is the comparator's own, the same in conversion and
+  in calibration, where the short drains part of it during the integration.
+- Not mended in this change (the row is pending with these figures). Next attempt: the inp/inn
+  buses shielded from, or crossed symmetrically over, the clock tracks in layout/dunsar_comppair.tcl.
+
+## Cost of the sign-off (design review L8)
+The whole `.ci/run` on a clean clone of 3115441 (empty HOME, 8 cores; two or three cores busy with the
+crossed-corner runs for its first 50 minutes): 110.5 minutes, ending SIGNOFF FAIL on three items that
+were then added to the pending list. Minutes a bench, summed over its runs (each run one ngspice
+process, wall time from its run folder's first to last file, so inflated where more processes ran
+than cores):
+
+| bench | runs | minutes summed | longest run |
+|---|---|---|---|
+| conversion | 8 (20 MS/s at tt, ss_cold, ss_hot; 25 MS/s at all five) | 190 | ff_cold at 25 MS/s, 43.1 |
+| offset | 50 (10 samples a corner) | 169 | 4.1 |
+| offset again, fault r1_no_half_step | 50 | about 120 (945 s of wall on 8 cores) | |
+| tone | 1 (four ngspice processes of 36 conversions) | 4 x 28 | 28.0 |
+| calshort | 5 | 99 | ff_cold, 20.9 |
+| trim | 5 | 82 | tt, 17.1 |
+| sampler | 5 | 31 | ff_hot, 6.6 |
+| cdac | 50 | 26 | 0.6 |
+| comparator | 5 | 11 | ss_cold, 2.6 |
+| noise | 5 | 1 | 0.2 |
+| comparator pair's own run (DRC, LVS, pair bench) | | about 3 | |
+
+- Over the 60-minute budget. The long pole is conversion at ff_cold at 25 MS/s: about 100 ms a time
+  point there against 60 ms at ss_cold (a 5-period scratch copy, schematic pair: 336 s with KLU and
+  trapezoidal, 287 s with Gear, 387 s with the Sparse solver), and signoff starts it only when the
+  rows before it in the locked file have been started, about 50 minutes in; the fault's 50 offset
+  runs follow the whole spec. Not mended in this change: Gear's 15 % was not checked against the
+  decisions, and the vote runs at a 40 ps step (20 % less) changed one vote count of twenty at ff_cold.
+- Each channel record is simulated once: every conversion log holds one "Initial Transient
+  Solution" (the bench fails otherwise).
