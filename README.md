@@ -24,15 +24,16 @@ Every figure below is from one run: `bash .ci/run` (both `signoff run`s, the com
 and the channel) on a clean clone of commit 3115441 with an empty HOME, on 2026-12-20. The comparator
 pair is drawn and its extraction (capacitance only) is simulated; every other block is a schematic.
 Worst of the corners unless a corner is named; offset rows are the worst of 10 fixed-seed mismatch
-samples a corner. That run took 110.5 minutes on 8 cores (two or three of them busy with scratch runs of the crossed
-corners for its first 50 minutes), against the issue's budget of 60. It ended SIGNOFF FAIL (the pair's
+samples a corner. That run took 110.5 minutes on 8 cores (two or three of them busy with scratch
+runs of the crossed corners for its first 50 minutes), against the issue's budget of 60. It ended SIGNOFF FAIL (the pair's
 own configuration: SIGNOFF OPEN) on three items the pending list did not hold then: residual_offset
 at ff_cold, plate_difference on the drawn pair, and the R1 fault, which can catch nothing while
 residual_offset fails without it. All three were added to `signoff/pending` after it; the whole
 sign-off was not run again. The commits after it changed documents, the pending
-list and the conversion bench's read point of the held input (100 ps before the first fire instead
-of 20 ps); its `conversion` waves, analysed again with that read point, give the same rows (no wrong
-code, worst 0.65 LSB). Only `SIGNOFF PASS` is signed off.
+list, the tools `.ci/run` checks for, the Makefile (the pair's sign-off now runs beside the
+channel's) and the conversion bench's read point of the held input (100 ps before the first fire
+instead of 20 ps); that run's `conversion` waves, analysed again with that read point, give the same
+rows (no wrong code, worst 0.65 LSB). Only `SIGNOFF PASS` is signed off.
 
 | row | limit | figure | corners | result |
 |---|---|---|---|---|
