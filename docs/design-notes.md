@@ -60,6 +60,10 @@ comes first.
 - Attempt 3 (10/0.2 pair): tt 36.1, ss_cold 23.9, ss_hot 33.8, ff_cold 37.3, ff_hot 44.0 mV.
 - Attempt 4 (fixed cap 3.2/0.2): tt 39.3, ss_cold 25.9, ss_hot 36.6, ff_cold 40.7, ff_hot 48.0 mV.
   Open at every corner; ss_cold's reach of 25.9 mV is 5.4 sigma of the 4.8 mV untrimmed offset seen there.
+- On the drawn pair (not an attempt: the layout's wiring; trim/CORNER, CI run of 3115441): step
+  0.90 tt, 0.60 ss_cold, 0.82 ss_hot, 0.92 ff_cold, 1.10 ff_hot mV; range 27.3, 18.2, 25.2, 27.9,
+  33.8 mV. About 22 fF of wiring on each integration node dilutes the trim units. The untrimmed
+  offsets of the 50 samples stay within the reach (worst 12.6 mV before trim, no sample at a code end).
 
 ### Bench notes
 - comparator bench, first version: trim code 31 and cal = 0 leave a built-in offset of half a step
