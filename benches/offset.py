@@ -27,18 +27,18 @@ sys.path.insert(0, __file__.rsplit("/", 1)[0])
 import offsetlib as ol  # noqa: E402
 import noiselib  # noqa: E402
 
-# The plates' common mode at the fires (V) at each corner: in calibration (the short's channel charge
-# lowers it) and the range it takes in conversion, chosen to cover what `calshort` (cal) and
-# `conversion` (25 MS/s) print as cm_fire_min_v and cm_fire_max_v (signoff sim, schematic pair; design
-# notes, offset bench). ff_cold's conversion range was not measured: it spans ff_hot's and tt's. A
-# corner not in the table (the crossed corners) takes the widest pairing: the lowest calibration and
-# both ends of every conversion range.
+# The plates' common mode at the fires (V) at each corner: in calibration (the short's bootstrap draws
+# charge from the plates as it closes, which lowers it) and the range it takes in conversion, chosen
+# to cover what `calshort` (cal: its lowest value) and `conversion` (20 and 25 MS/s) print as
+# cm_fire_min_v and cm_fire_max_v on the drawn pair (design notes, residual_offset on the drawn pair).
+# A corner not in the table (the crossed corners) takes the widest pairing: the lowest calibration
+# and both ends of every conversion range.
 CM = {  # corner: (calibration, (conversion low, conversion high))
-    "tt": (0.8735, (0.877, 0.883)),
-    "ss_cold": (0.8858, (0.887, 0.892)),
-    "ss_hot": (0.8808, (0.885, 0.889)),
-    "ff_cold": (0.8609, (0.867, 0.884)),
-    "ff_hot": (0.8550, (0.868, 0.873)),
+    "tt": (0.8734, (0.877, 0.883)),
+    "ss_cold": (0.8860, (0.887, 0.892)),
+    "ss_hot": (0.8807, (0.885, 0.890)),
+    "ff_cold": (0.8606, (0.871, 0.877)),
+    "ff_hot": (0.8543, (0.868, 0.874)),
 }
 ENVELOPE = (min(c for c, _ in CM.values()), (min(lo for _, (lo, _) in CM.values()),
                                              max(hi for _, (_, hi) in CM.values())))

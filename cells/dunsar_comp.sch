@@ -91,44 +91,44 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l50 lab=xn}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l52 lab=vss}
 T {matched to MCP} 460 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP1 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP1 L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l53 lab=np}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l54 lab=la}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l56 lab=vdd}
-T {SR NOR (outp): series PMOS twice the NMOS; trip point below vdd/2, its own metastable level stays under vdd/2} 960 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MP2 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {SR NOR (outp): series PMOS twice the NMOS; trip point below vdd/2, its own metastable level stays under vdd/2. PMOS 5.04, NMOS 2.52 (three times the first cut, same ratio, so the same metastable level): drives the ready NOR2 and the bit cells for clock to ready <= 1.2 ns at ss_cold on the drawn pair (1.339 ns with 1.68/0.84, 1.227 ns with 3.36/1.68); wider loads the latch nodes more than it gains.} 960 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MP2 L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -170 0 0 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l58 lab=outn}
 C {devices/lab_pin.sym} 920 -230 0 0 {name=l59 lab=np}
 C {devices/lab_pin.sym} 920 -200 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -50 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -50 0 0 {name=MN1 L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -80 0 0 {name=l61 lab=outp}
 C {devices/lab_pin.sym} 880 -50 0 0 {name=l62 lab=la}
 C {devices/lab_pin.sym} 920 -20 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 920 -50 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=MN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -50 0 0 {name=MN2 L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -80 0 0 {name=l65 lab=outp}
 C {devices/lab_pin.sym} 1080 -50 0 0 {name=l66 lab=outn}
 C {devices/lab_pin.sym} 1120 -20 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1120 -50 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MP3 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MP3 L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -270 0 0 {name=l69 lab=nn}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l70 lab=lb}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l72 lab=vdd}
 T {SR NOR (outn): matched to outp} 1460 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP4 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP4 L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l73 lab=outn}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l74 lab=outp}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l75 lab=nn}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=MN3 L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -80 0 0 {name=l77 lab=outn}
 C {devices/lab_pin.sym} 1380 -50 0 0 {name=l78 lab=lb}
 C {devices/lab_pin.sym} 1420 -20 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1420 -50 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -50 0 0 {name=MN4 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -50 0 0 {name=MN4 L=0.15 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l81 lab=outn}
 C {devices/lab_pin.sym} 1580 -50 0 0 {name=l82 lab=outp}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l83 lab=vss}

@@ -6,7 +6,8 @@
 #
 # Plan. Comparator A sits left of x = 0 on its own axis x = -XC, comparator B is its mirror image
 # (x -> -x, every device's left and right diffusion swapped), so both see the same wiring from the
-# pins inp (metal3) and inn (metal4), which rise on the axis x = 0 to the top edge.
+# pins inp (metal3) and inn (metal4), which rise on the axis x = 0 to the top edge between vss tracks
+# (metal3 and metal4), so that both plates see the same coupling to every switching net.
 # Devices stand in rows; a row has one channel of horizontal metal2 buses above it and one below:
 # the gates reach the channel on their contact side by a metal1 stub and via1, the diffusions the
 # other channel. Buses of one net in different channels are joined by vertical metal3 tracks
@@ -14,7 +15,7 @@
 # m = N in the netlist is N devices (or N fingers on one diffusion, in the varactor rows).
 #   rows, top to bottom, slot pitch 1.0 um (1.1 um for the 0.2 um devices), u = position on the
 #   comparator's axis:
-#   R1/R2  the ready NOR2 + inverter
+#   R1/R2  the ready NOR2 + inverter (each two leaf gates in parallel)
 #   C1/C2  SR output stage (PMOS / NMOS, mirrored)
 #   C3/C4  reset PMOS and latch PMOS / latch NMOS and the fixed MOS caps, mirrored about u = 0
 #   C5     input pair M1 M2 as two 5 um devices each, common centroid A B B A, dummies at both
@@ -103,9 +104,9 @@ proc net {c n} {
 }
 
 row R1 p 2.0  t R1g RS
-row R2 n 0.5  b RS  R2g
-row C1 p 1.68 b C1s C12
-row C2 n 0.84 t C12 C2s
+row R2 n 1.0  b RS  R2g
+row C1 p 5.04 b C1s C12
+row C2 n 2.52 t C12 C2s
 row C3 p 2.0  b C3s C34
 row C4 n 3.2  t C34 C4s
 row C5 n 5.0  b C5s C5g
@@ -123,23 +124,28 @@ foreach d {1 2 3 4 5 6 7 8} {
     row D${d}n n 0.42 t D${d}g D${d}ns
 }
 
-# R1/R2: the ready NOR2 and inverter. Their drains and the inverter's gate (turned over) meet in the
-# one channel RS between the two rows, so rdyb is a single short bus.
-dev R1 -2.5 2    0.15 outn vdd rx          ;# NOR2 M1 (b)
-dev R1 -1.5 2    0.15 outp rx  rdyb        ;# NOR2 M2 (a)
-dev R1 -3.5 1    0.15 rdyb rdy vdd 1 1     ;# inverter M1
-dev R2 -0.5 0.5  0.15 outn vss  rdyb       ;# NOR2 M4 (b)
-dev R2  0.5 0.5  0.15 outp rdyb vss        ;# NOR2 M3 (a)
-dev R2 -3.5 0.5  0.15 rdyb rdy  vss  1 1   ;# inverter M2
+# R1/R2: the ready NOR2 and inverter, each two leaf gates in parallel (spice/dunsar_comppair.spice).
+# The two NOR2 stacks mirror each other about the comparator's axis, their vdd ends in the middle under
+# the clock track and their series nodes apart; the NOR2 NMOS beside them, the inverters outside on the
+# left, so the rdy track keeps clear of the rails' tracks. Drains and the inverters' gates (turned
+# over) meet in the channel RS.
+dev R1 -3.5 2    0.15 rdyb rdy  vdd  1 1   ;# inverters xr_i1, xr_i2 M1 (2 x 1)
+dev R1 -1.5 2    0.15 outp rdyb rx1        ;# NOR2 xr_n1 M2 (a)
+dev R1 -0.5 2    0.15 outn rx1  vdd        ;# NOR2 xr_n1 M1 (b)
+dev R1  0.5 2    0.15 outn vdd  rx2        ;# NOR2 xr_n2 M1 (b)
+dev R1  1.5 2    0.15 outp rx2  rdyb       ;# NOR2 xr_n2 M2 (a)
+dev R2 -3.5 1    0.15 rdyb rdy  vss  1 1   ;# inverters M2 (2 x 0.5)
+dev R2 -2.5 1    0.15 outn vss  rdyb       ;# NOR2s M4 (b) (2 x 0.5)
+dev R2  2.5 1    0.15 outp rdyb vss        ;# NOR2s M3 (a) (2 x 0.5)
 # C1/C2: SR stage, XMP1/XMP2 (outp) mirrored by XMP3/XMP4 (outn)
-dev C1 -1.5 1.68 0.15 la   vdd np          ;# XMP1
-dev C1 -0.5 1.68 0.15 outn np  outp        ;# XMP2
-dev C1  0.5 1.68 0.15 outp outn nn         ;# XMP4
-dev C1  1.5 1.68 0.15 lb   nn  vdd         ;# XMP3
-dev C2 -1.5 0.84 0.15 la   vss  outp       ;# XMN1
-dev C2 -0.5 0.84 0.15 outn outp vss        ;# XMN2
-dev C2  0.5 0.84 0.15 outp vss  outn       ;# XMN4
-dev C2  1.5 0.84 0.15 lb   outn vss        ;# XMN3
+dev C1 -1.5 5.04 0.15 la   vdd np          ;# XMP1
+dev C1 -0.5 5.04 0.15 outn np  outp        ;# XMP2
+dev C1  0.5 5.04 0.15 outp outn nn         ;# XMP4
+dev C1  1.5 5.04 0.15 lb   nn  vdd         ;# XMP3
+dev C2 -1.5 2.52 0.15 la   vss  outp       ;# XMN1
+dev C2 -0.5 2.52 0.15 outn outp vss        ;# XMN2
+dev C2  0.5 2.52 0.15 outp vss  outn       ;# XMN4
+dev C2  1.5 2.52 0.15 lb   outn vss        ;# XMN3
 # C3/C4: reset and latch, mirrored about u = 0; the fixed MOS caps sit in C4 too
 dev C3 -2.5 1.5  0.15 clk  xp  vdd         ;# XMR3
 dev C3 -1.5 1.5  0.15 clk  vdd la          ;# XMR1
@@ -333,6 +339,9 @@ foreach s {-1 1} {
     lappend TRACKS [list vdd [expr {$s * ($XR + 2.2)}] -1 [llength $CHANS]]
 }
 lappend TRACKS [list inp 0 -1 [chidx C5g]]
+# vss tracks beside the plates' riser (inp on metal3, inn on metal4 above it): the metal3 tracks of the
+# comparators' nodes (xn, a_p, lb at 6 to 8 um) would otherwise couple to inp and not to inn
+foreach s {-1 1} { lappend TRACKS [list vss [expr {$s * $TP}] -1 [chidx C5g]] }
 lappend TRACKS [list cal 0 [chidx D8g] [llength $CHANS]]
 # comparator A's nets: nearest free column left of the axis; B takes the mirror column
 set ANETS {}
@@ -364,9 +373,15 @@ foreach k {16 18 8 10} { fixtrack - $k $sx }
 fixtrack A.la 15 [netspan A.la]
 fixtrack A.lb 11 [netspan A.la]
 foreach k {12 14} { fixtrack - $k [netspan A.la] }
-# the clock on the axis itself, so that it couples alike into both sides
-lappend TRACKS [list clk_a [expr {-$XC}] {*}[netspan clk_a]]
-lappend TRACKS [list clk_b $XC {*}[netspan clk_a]]
+# the clock on the axis itself, so that it couples alike into both sides, down to the reset PMOS
+# (C34); from there two tracks mirrored about the axis, at u = +-4.2 beside the tail halves, take it to
+# the tail's gate channel: a clock track on the axis would cross the input pair, nearer M2's gates (inn)
+# than M1's (inp)
+lassign [netspan clk_a] c1 c2
+foreach {n s} {clk_a -1 clk_b 1} {
+    lappend TRACKS [list $n [expr {$s * $XC}] $c1 [chidx C34]]
+    foreach u {-4.2 4.2} { lappend TRACKS [list $n [expr {$s * ($XC + $u)}] [chidx C34] $c2] }
+}
 set FIXEDTRACKS {A.xp A.xn A.la A.lb clk_a}
 # each trim line over its units in the varactor rows
 foreach {b u} {5 -3.3 4 0.4 3 2.5 2 3.7 1 4.6 0 4.6} {
@@ -415,9 +430,15 @@ foreach t $TRACKS {
 # levels: shared nets first, then A's nets (first fit), B's nets at their mirror's level
 set LEVEL [dict create]   ;# "ch net" -> level
 set NLEV [dict create]
-# fixed levels: inp nearest the input pair with its track from the top, inn two levels on (via3 to
-# metal4 at x = 0)
-set FIXED [dict create {C5g inp} 0 {C5g inn} 2]
+# fixed levels in the input pair's gate channel: vss next to the row, then inp, a vss shield (vss.1),
+# inn, a second shield (vss.2), and the clock bus beyond: each plate has vss on both sides, so neither
+# couples to the input devices' drains (xp, xn, tail) nor to the clock bus. inn reaches metal4 at x = 0
+# by via2 and via3.
+set FIXED [dict create {C5g vss} 0 {C5g inp} 1 {C5g vss.1} 2 {C5g inn} 3 {C5g vss.2} 4]
+set SHIELDS {vss.1 vss.2}
+foreach k [dict keys $FIXED] {
+    if {[lindex $k 1] in $SHIELDS} { dict set BUS $k [list [expr {-$XR - 1.8}] [expr {$XR + 1.8}]] }
+}
 foreach ch $CHANS {
     set occ [dict create]
     set order {}
@@ -425,7 +446,7 @@ foreach ch $CHANS {
     dict for {k iv} $BUS {
         lassign $k c n
         if {$c ne $ch} { continue }
-        if {$n in {vdd vss inp inn cal}} { lappend order $n } else { lappend rest $n }
+        if {$n in [concat vdd vss $SHIELDS inp inn cal]} { lappend order $n } else { lappend rest $n }
     }
     set order [lsort $order]
     foreach n [lsort $rest] { if {[bname $n] ne $n} { lappend order $n } }
@@ -598,11 +619,14 @@ foreach t $TRACKS {
     lassign $t n x i1 i2
     if {$n eq "-"} { continue }
     set ys {}
-    foreach ch $CHANS {
-        if {[dict exists $LEVEL [list $ch $n]]} {
-            set yl [levy $ch [dict get $LEVEL [list $ch $n]]]
-            lappend ys $yl
-            via2 $x $yl
+    foreach ch [lrange $CHANS [expr {max($i1, 0)}] $i2] {
+        # a vss track also takes the shields of the channels it passes
+        foreach m [expr {$n eq "vss" ? [concat vss $SHIELDS] : [list $n]}] {
+            if {[dict exists $LEVEL [list $ch $m]]} {
+                set yl [levy $ch [dict get $LEVEL [list $ch $m]]]
+                lappend ys $yl
+                via2 $x $yl
+            }
         }
     }
     if {[string match ?.x? $n]} {
@@ -624,6 +648,16 @@ via2 0 $yinn
 R m3 -0.2 [expr {$yinn - 0.31}] 0.2 [expr {$yinn + 0.31}]
 R via3 -0.16 [expr {$yinn - 0.16}] 0.16 [expr {$yinn + 0.16}]
 R m4 -0.2 [expr {$yinn - 0.2}] 0.2 $YTOP
+# vss beside inn on metal4 too, over the metal3 vss tracks beside inp (via3 at both ends): each plate
+# has vss on both sides over the riser's length, so the two carry about the same capacitance
+set yss [expr {[levy C5g [dict get $LEVEL {C5g vss.2}]] - 0.2}]
+foreach s {-1 1} {
+    set xs [expr {$s * $TP}]
+    R m4 [expr {$xs - 0.2}] $yss [expr {$xs + 0.2}] $YTOP
+    foreach yv [list [expr {$yss + 0.2}] [expr {$YTOP - 0.2}]] {
+        R via3 [expr {$xs - 0.16}] [expr {$yv - 0.16}] [expr {$xs + 0.16}] [expr {$yv + 0.16}]
+    }
+}
 # taps: p+ strip to vss under NMOS rows, n+ strip in the n-well of PMOS rows
 foreach tp $TAPS {
     lassign $tp ch t r
@@ -645,6 +679,11 @@ foreach r $ROWS {
     lassign [rowext $r] et eb
     set yc [dict get $YROW $r]
     set yb [expr {$yc - $eb - 0.1}]
+    # a device turned over has its gate pad on the diffusion side: the well reaches past it too
+    foreach d $DEVS {
+        lassign $d dr x w l gn ln rn nf flip
+        if {$dr eq $r && $flip} { set yb [expr {min($yb, $yc - $w / 2.0 - 0.435 - 0.1)}] }
+    }
     lassign [dict get $CHB $top] base dir
     set yt [expr {$base + $LEV * [dict get $NLEV $top] + 1.0}]
     R nwell [expr {$XL - 1.3}] $yb [expr {$XR + 1.3}] $yt

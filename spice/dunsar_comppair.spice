@@ -12,10 +12,19 @@
 xca inp inn clk_a cal a_p a_n trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0] vdd vss dunsar_comp
 * comparator B (even decisions 2, 4, 6, 8)
 xcb inp inn clk_b cal b_p b_n trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1] trim_b[0] vdd vss dunsar_comp
-* ready A: one NOR2 on the two rails (a light load on the comparator outputs), an inverter to drive the sequencer
-xra_n a_p a_n rdyb_a vdd vss dunsar_nor2
-xra_i rdyb_a rdy_a vdd vss dunsar_inv
+* ready A: a NOR2 on the two rails, an inverter to drive the sequencer; each is two of the leaf gates in
+* parallel (NOR2 PMOS 2 x 2/0.15 in series pairs, NMOS 2 x 0.5; inverter 2/1): twice the leaf's width
+* for clock to ready <= 1.2 ns at ss_cold on the drawn pair (1.339 ns with one of each). The NOR2 keeps
+* the leaf's ratio, so its trip point stays above the SR stage's own metastable level (0.750 against
+* 0.719 V at ss_cold): a wider NMOS alone would be faster and would let rdy rise on an undecided
+* comparator (R4). The two NOR2 stacks keep their own series nodes.
+xra_n1 a_p a_n rdyb_a vdd vss dunsar_nor2
+xra_n2 a_p a_n rdyb_a vdd vss dunsar_nor2
+xra_i1 rdyb_a rdy_a vdd vss dunsar_inv
+xra_i2 rdyb_a rdy_a vdd vss dunsar_inv
 * ready B
-xrb_n b_p b_n rdyb_b vdd vss dunsar_nor2
-xrb_i rdyb_b rdy_b vdd vss dunsar_inv
+xrb_n1 b_p b_n rdyb_b vdd vss dunsar_nor2
+xrb_n2 b_p b_n rdyb_b vdd vss dunsar_nor2
+xrb_i1 rdyb_b rdy_b vdd vss dunsar_inv
+xrb_i2 rdyb_b rdy_b vdd vss dunsar_inv
 .ends dunsar_comppair

@@ -373,9 +373,16 @@ A about the pair's axis, straight buses and tracks; the script refuses to build 
 meet in a shared channel. Input pairs M1/M2 as two 5/0.2 halves each, A B B A between 5/0.2 dummies
 (gate, source and drain on vss); tail two 4/0.15; in each varactor row a bit's units are the fingers
 of one device (nf 8, 4, 2, 1) on a poly bar; rows P P N N N N P P, so the xp and xn units of each bit
-share one centroid. Figures (`signoff run signoff/comppair.toml`, build/h1/so_final2): DRC clean in
-KLayout's deck and Magic's full rules, LVS clean (134 devices, 25 ports), area 6374.1 um2
-(39.2 x 162.5 um), wiring 1248.45 fF (vss 648, vdd 530), A and B extract alike.
+share one centroid. In the input pair's gate channel each plate bus lies between vss buses (vss, inp,
+vss, inn, vss, then the clock), the plates' riser on the axis (inp metal3, inn metal4 above it) has vss
+tracks beside it on metal3 and metal4, and the clock reaches the tail's channel by two tracks mirrored
+about the comparator's axis (u = +-4.2) instead of crossing the input pair. SR stage three times the
+first cut (PMOS 5.04, NMOS 2.52), ready NOR2 and inverter two leaf gates each. Figures (`signoff run
+signoff/comppair.toml`, build/h1/so_comppair_final): DRC clean in KLayout's deck and Magic's full
+rules, LVS clean (146 devices, 25 ports), area 6638.3 um2 (39.2 x 169.2 um), wiring 1316.5 fF
+(vss 702, vdd 556), A and B extract alike; pair_ready tt 0.820, ss_cold 1.193, ff_hot 0.652 ns.
+Before this change (build/h1/so_final2): 134 devices, 6374.1 um2 (39.2 x 162.5 um), 1248.45 fF
+(vss 648, vdd 530).
 
 ### Extracted pair much slower than the schematic
 - Symptom: first cut, pair clock-to-ready 0.928 ns at tt against 0.654 ns on the schematic.
@@ -403,19 +410,50 @@ KLayout's deck and Magic's full rules, LVS clean (134 devices, 25 ports), area 6
 - LVS a_p shorted to a_n: mirrored nets shared a bus level where their spans overlapped; pairs share a
   level only where their spans are apart.
 
-### pair_ready missed at ss_cold on the drawn pair (own row, max 1.2 ns) - open
-- Figures (pair/CORNER, extracted): tt 0.893, ss_cold 1.339, ff_hot 0.700 ns; the schematic gives tt
+### pair_ready missed at ss_cold on the drawn pair (own row, max 1.2 ns) - met
+- Figures before (pair/CORNER, extracted): tt 0.893, ss_cold 1.339, ff_hot 0.700 ns; the schematic gives tt
   0.654, ss_cold 1.001 ns.
 - Where the time goes at ss_cold (scratch decks build/h1/dbg, one net group's wiring removed at a
   time, A's first decision): xp/xn removed 1.150 ns; a_p/a_n/np/nn (8.4 fF each) 1.162 ns; la/lb
   1.232 ns; rdyb/rdy 1.260 ns. Schematic what-ifs on the same wiring: SR stage, NOR2 and inverter
   twice as wide 1.158 ns; XMCP/XMCN removed 1.296 ns.
 - Attempts (layout): 1, first cut (tt 0.928 ns); 2, rows per node and shared gate channels (xp/xn
-  22.5 fF); 3, ready gates in their own rows (rdyb 3.2 fF): ss_cold 1.339 ns. Left open
-  (signoff/pending): the next step is the wider output stage and ready gates, drawn.
+  22.5 fF); 3, ready gates in their own rows (rdyb 3.2 fF): ss_cold 1.339 ns.
+- Stage delays at ss_cold, A's first decision, clock at vdd/2 to each node at vdd/2 (scratch copy of
+  the pair deck, build/h1/dbgb/stage.sh, on the merged extraction): before, latch node 0.661, rail
+  +0.357, rdyb +0.191, rdy +0.129 ns.
+- Attempt 4 (the what-if drawn): SR stage 3.36/1.68, the ready NOR2 and inverter two leaf gates in
+  parallel each (spice/dunsar_comppair.spice), the NOR2 NMOS 1 um beside the stacks: 1.237 ns
+  (`signoff sim signoff/comppair.toml pair --corner ss_cold`, build/h1/pair_ss_b1). The drawn wiring
+  takes 76 ps of the what-if's gain: a_p/a_n 8.4 to 10.8/12.1 fF, rdy 2.8 to 4.7 fF, and each
+  parallel device's own diffusion.
+- Attempts 5 and 6: the ready gates centred on the axis, the NOR2 NMOS under the rails' tracks (rail
+  buses shorter), then the two NOR2 stacks mirrored with their vdd ends under the clock track:
+  1.230, 1.227 ns (stage deck).
+- What-ifs on that wiring (stage deck): NOR2 NMOS 2 um 1.183 ns, rejected: the ready NOR2's trip
+  point must stay above the SR stage's own metastable level (DC, ss_cold, one input low: SR NOR
+  0.719 V; ready NOR2 of two leaves 0.750 V, with 2 um NMOS 0.723 V), or rdy rises on an undecided
+  comparator (R4). Inverter PMOS 3 um -12 ps; NOR2 three leaves -6 ps; SR stage 2.5, 3, 4 times the
+  first cut -36, -40, -49 ps (the latch nodes slow as the SR gates grow).
+- Attempt 7: SR stage 5.04/2.52 (same ratio, so the same metastable level): 1.2006 ns drawn.
+- Attempt 8: the SR stage's series PMOS turned round (latch node at the output side): 1.1988 ns drawn
+  against 1.186 ns as a what-if (la/lb picked up coupling to the rails); not kept, 2 ps for a change of
+  the comparator's topology.
+- Attempt 9 (kept): the inverters moved left of the stacks, so the rdy track no longer runs beside
+  a_n's (a_n 12.3 to 11.5 fF, rdy 3.9 to 3.2 fF): 1.193 ns.
+- DRC on the way: nwell.2a (KLayout and Magic, 2 each) where the 2 um inverter PMOS, turned over,
+  put its gate pad and the kit cell's n-well below the row's n-well; the row's n-well now reaches past
+  the pads of its turned-over devices.
+- Result (`signoff run signoff/comppair.toml`, build/h1/so_comppair_final): tt 0.820, ss_cold 1.193,
+  ff_hot 0.652 ns; SIGNOFF PASS for the pair. The margin at ss_cold is 7 ps.
 - The channel's own loads are heavier than the row's bench (a_p drives five bit cells, about 10 fF;
   rdy the SAR's ready path), so the channel's decisions are slower than this row shows; the
   conversion rows judge them.
+- The SR stage's gates load la/lb 3 times as much as the first cut (la 8.05, lb 8.27 fF of wiring,
+  0.22 fF apart as before). The comparator, offset, trim and conversion benches on it (whole sign-off
+  of 2026-12-20 before the CI run): both_high 0 at every corner, trim_step at most 1.044 mV (ff_hot),
+  residual_offset at most 1.027 mV (ff_cold), conversion_time 25.17 ss_cold and 25.20 ns ss_hot
+  (26.72 and 26.20 before), tone 50.06 dB (49.26 before).
 
 ## Offset, trim and comparator benches on the pair (design review L1 to L3, L6)
 
@@ -457,6 +495,40 @@ KLayout's deck and Magic's full rules, LVS clean (134 devices, 25 ports), area 6
   that ended at code 42), before 12.6 and 5.9 mV, drift to -40 C 1.74 and 1.14 mV. The calibration
   to conversion common-mode step costs most of the margin at ff_hot.
 
+### residual_offset missed at ff_cold on the drawn pair (1.293 mV) - met
+- Symptom (CI run of 3115441, offset/ff_cold sample 1, comparator B): 1.293 mV against 1.2; met at
+  the other corners (ff_hot 1.15 mV).
+- Cause: the search runs at the plates' common mode in calibration, the residual is read over the
+  common modes of conversion (review L2), and the trip point moves about 0.04 mV a mV of common mode.
+  ff_cold's conversion range in the bench's table (0.867 to 0.884 V) had been set before ff_cold's
+  conversion was run; on the drawn pair conversion puts the plates at 0.871 to 0.876 V there.
+- Where the step comes from (calshort/ff_hot waves, signoff sim, build/lead/cm_cal_ff_hot): at the
+  sampling edge the plates sit at 0.900 V in both modes; in cal the short closes 0.25 ns later and
+  its bootstrap draws charge from the plates as its gate rises (the boot cap's bottom plate yb and the
+  switch's gate are charged from `in`, a plate): the common mode falls to 0.8565 V, about 140 fC from
+  the two 1.6 pF plates; in conversion the fires see 0.869 to 0.873 V. A compensating charge from the
+  short's own edge (about 12 fF a plate from a vdd step) was considered and not built: it scales with
+  vdd, while the step is 14 to 20 mV at ff and 1 to 9 mV at ss, so it would trade ff's margin for
+  ss's.
+- Attempt 1 (bench parameters, not the design): the common-mode table measured on the drawn pair,
+  cal at calshort's lowest value and conversion over what `conversion` prints at 20 and 25 MS/s
+  (signoff sim, build/lead/cm_conv_*, cm50_conv_*, cm_cal_*): tt 0.8734 / 0.877 to 0.883, ss_cold
+  0.8860 / 0.887 to 0.892, ss_hot 0.8807 / 0.885 to 0.890 (0.889 before), ff_cold 0.8606 / 0.871 to
+  0.877 (0.8609 / 0.867 to 0.884 before), ff_hot 0.8543 / 0.868 to 0.874 (0.8550 / 0.868 to 0.873
+  before). On the layout of the CI run of 3115441 (10 samples, signoff sim, build/lead/off_*): ff_cold
+  1.004, ff_hot 1.180 mV, met.
+- With the plate shields and the wider SR stage (comparator pair layout, below), the whole sign-off
+  of 2026-12-20 before the CI run (build/signoff/dunsar in a clean work tree): residual 0.715 tt,
+  0.570 ss_cold, 0.793 ss_hot, 1.027 ff_cold, 0.906 ff_hot mV; met at every corner. The common modes
+  that run printed stay inside the table (calshort 0.8544 to 0.8572 V at ff_hot, 0.1 mV above its
+  calibration entry; conversion within every range).
+- The R1 fault (half-step unit removed) against it: on the older layout the fault gave ff_hot 1.246,
+  ff_cold 1.125, tt 0.75 mV (signoff sim in a patched copy, build/r1_*), caught at ff_hot by 0.05 mV;
+  in the whole sign-off above, caught by residual_offset at ss_hot sample 2, 1.410 mV (1 of 50
+  outside). A truncating search leaves at most one step (0.57 to 1.04 mV on the drawn pair), so the
+  fault shows only where the step and the common-mode step add up: the row catches it, with little
+  to spare.
+
 ## Crossed corners (signoff/crossed.toml; the issue "Crossed corners")
 Each block's shortest bench, once a crossing, by hand outside CI:
 `signoff sim signoff/crossed.toml BENCH --corner NAME` (run folders build/h3/BENCH_NAME). Crossings:
@@ -473,7 +545,7 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
 | fs_lv_cold | -92.38 | 1.887 | 0 / 0.964 | 32 / 0 / 0.710 / 19.82 |
 | fs_lv_hot | -79.14 | 1.864 | 0 / 0.815 | 32 / 0 / 0.504 / 23.11 |
 | fs_hv_cold | -72.56 | **2.267** | 0 / 0.811 | 32 / 0 / 0.508 / 18.68 |
-| fs_hv_hot | -72.30 | **2.085** | 0 / 0.712 | not run (the time set for the crossings ran out) |
+| fs_hv_hot | -72.30 | **2.085** | 0 / 0.712 | 32 / 0 / 0.510 / 18.60 (drawn pair, merged extraction; run later, see below) |
 | ff_lv_hot | -83.45 | 1.730 | 0 / 0.637 | 32 / 0 / 0.549 / 16.81 |
 | ss_hv_cold | -75.37 | **2.215** | 0 / 0.833 | 32 / 0 / 0.601 / 17.20 |
 | ff_rchigh | -75.49 | **2.123** | 0 / 0.548 | 32 / 0 / 0.559 / 12.06 |
@@ -499,14 +571,32 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
 - Which pair the conversion crossings simulated: the schematic at ss_rclow, sf_lv_cold, fs_lv_cold,
   ff_rchigh, ss_hv_cold, ff_lv_hot; Magic's extraction at sf_lv_hot, fs_lv_hot; the merged extraction
   at sf_hv_cold, fs_hv_cold, sf_hv_hot. The sampler and comparator crossings ran on the schematics.
-- Not run: conversion at fs_hv_hot; cdac at sf_hv_cold, fs_hv_cold, sf_hv_hot, fs_hv_hot; the
-  comparator bench on the drawn pair at the crossings.
+- Run later (session of 2026-12-20, `signoff sim signoff/crossed.toml BENCH --corner ... -j 1`, run
+  folders build/h3/comparator_drawn, build/h3/cdac_hv, build/h3/conversion_fs_hv_hot), on the drawn
+  pair (merged extraction) where the bench holds it:
+  - conversion at fs_hv_hot, 25 MS/s: 32 done, 0 wrong, worst 0.510 LSB from the line, t_conv 18.60 ns,
+    full scale 1.228 Vpp.
+  - cdac at sf_hv_cold, fs_hv_cold, sf_hv_hot, fs_hv_hot (10 samples each): DNL at most 0.041 LSB.
+  - comparator bench on the drawn pair at all twelve crossings: both_high 0 everywhere (one-hot
+    holds). Clock-to-ready at 10 uV (t_ready_ns): sf_lv_cold 1.029, sf_lv_hot 0.909, sf_hv_cold 0.798,
+    sf_hv_hot 0.761, fs_lv_cold **1.299**, fs_lv_hot 1.107, fs_hv_cold 1.088, fs_hv_hot 0.956,
+    ff_lv_hot 0.835, ss_hv_cold 1.124, ff_rchigh 0.741, ss_rclow **1.397** ns. Above the architecture's
+    1.2 ns clock-to-ready budget at fs_lv_cold and ss_rclow, as at the locked ss_cold (the pair's own
+    row pair_ready, pending). The conversion runs at those two crossings had simulated the schematic
+    pair (ss_rclow 23.12 ns, fs_lv_cold 19.82 ns); the six conversion crossings first run on the
+    schematic pair were run again on the drawn pair (below).
+  - conversion on the drawn pair (merged extraction, the layout before the plate shields and the
+    wider SR stage of the pair_ready and plate_difference attempts; build/h3/conv_drawn_a and _b), 25
+    MS/s, done / wrong / worst LSB from the line / t_conv ns: ss_rclow 32 / 0 / 0.478 / 26.98,
+    fs_lv_cold 32 / 0 / 0.491 / 23.43, sf_lv_cold 32 / 0 / 0.533 / 22.31, ff_rchigh 32 / 0 / 0.495 /
+    13.99, ss_hv_cold 32 / 0 / 0.645 / 20.36, ff_lv_hot 32 / 0 / 0.477 / 18.77. All convert; ss_rclow
+    is 0.5 ns inside the 25 MS/s stretch row's 27.5 ns (23.12 ns with the schematic pair).
 - CPU: sampler about 3, comparator about 1.5, cdac (10 samples) about 5, conversion 14 to 20
   CPU-minutes a crossing (36 at sf_hv_cold on the extraction, 41 at ff_rchigh).
 - The cdac bench's DNL at the crossings it was run at (sf_lv_cold, sf_lv_hot, fs_lv_cold, fs_lv_hot,
   ff_lv_hot, ss_hv_cold, ff_rchigh, ss_rclow): 0.038 to 0.043 LSB, far inside 0.5 LSB.
 
-### calshort on the drawn pair: about 100 uV at every fire (plate_difference missed again) - open
+### calshort on the drawn pair: about 100 uV at every fire (plate_difference missed again)
 - Symptom (CI run of 3115441, calshort/tt): plate_diff_uv 111.4 at tt, 98.4 ss_cold, 109.1 ss_hot,
   where the schematic pair gave 5.7, 8.4 (ff_hot), 6.4 (ss_hot), 11.5 (ff_cold) uV. Every fire of A
   and of B reads -95 to -111 uV, the first fire of a conversion too.
@@ -517,10 +607,39 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
   the same way, so it is the plate buses' routing past the clock tracks, not one comparator. The
   schematic pair has no such asymmetry. The kick is the comparator's own, the same in conversion and
   in calibration, where the short drains part of it during the integration.
-- Not mended in this change (the row is pending with these figures). Next attempt: the inp/inn
-  buses shielded from, or crossed symmetrically over, the clock tracks in layout/dunsar_comppair.tcl.
+- Coupling from each plate to the nets that move at a fire (Magic's extraction, fF, inp / inn; A's
+  nets, B's the same): clk_a 0.153 / 0.594, a_p 0.253 / 0.007, xp 0.222 / 0.023, xn 0.378 / 0.273,
+  tail 0.220 / 0.191, lb 0.029 / 0.005. Where: the clock bus lay next to inn's in the input pair's
+  gate channel (5 um side by side), the clock track crossed the input pair on the comparator's axis
+  nearer M2's gates (inn) than M1's, and the metal3 tracks of xn, a_p and lb (6 to 8 um away) reached
+  inp's metal3 riser but not inn's metal4 one above it.
+- Quick check (scratch deck build/h1/dbg/kick.sp: the extraction with two floating 1.6 pF plates,
+  80 ps clock edges, tt; plate difference at 10 % of the clock and 0.2 ns after the edge starts):
+  before -45.6 / -557 uV, the schematic pair -0.14 / -0.02 uV.
+- Attempt 3: a vss bus between inn and the clock bus: +0.9 / -98 uV (clk 0.152 / 0.172 fF).
+- Attempt 4: vss tracks on metal3 beside inp's riser: -3.0 / -28 uV; but inp then carried 4.2 fF more
+  than inn (the plates' capacitances should stay alike).
+- Attempt 5: vss beside inn's riser on metal4 too (via3 to the metal3 ones): -2.1 / -40 uV, inp / inn
+  18.0 / 19.7 fF in all.
+- Attempt 6: each plate bus between vss buses (vss, inp, vss, inn, vss, clock): -3.8 / -31 uV.
+- Attempt 7: metal2 vss over each input pair under the clock track: -2.2 / -14 uV, but 1.0 fF more on
+  xp and on xn; dropped.
+- Attempt 8 (kept): the clock track on the axis stops at the reset PMOS' channel (C34); two tracks
+  mirrored about the comparator's axis at u = +-4.2 take it on to the tail's gate channel: -1.15 /
+  -2.6 uV; clk 0.125 / 0.133 fF, xp+xn 0.301 / 0.292 fF, tail 0.186 / 0.184 fF, a_p and lb 0.
+  Cost: xp +0.58, xn +0.49 fF (xp - xn 1.01 fF against 0.93 before), clock 12.0 to 15.5 fF,
+  pair_ready +1.4 ps at ss_cold. calshort (signoff sim signoff/dunsar.toml calshort): tt 6.247 uV
+  (build/h1/calshort_tt_2, SR stage as before), ff_hot 8.116 uV (build/h1/calshort_ff_hot_3, with the
+  SR stage and ready gates twice as wide). On the final layout (SR stage three times, ready gates
+  twice): tt 6.109 uV (build/h1/calshort_tt_4), ff_hot 7.772 uV (build/h1/calshort_ff_hot_4), as the
+  schematic pair gave (5.7, 8.4 uV); the plates' common mode at the fires unchanged (tt 0.873 to
+  0.875 V, ff_hot 0.854 to 0.857 V). At every corner in the whole sign-off of 2026-12-20 before the
+  CI run: tt 6.109, ss_cold 14.68, ss_hot 8.652, ff_cold 17.72, ff_hot 7.772 uV; plate_difference met.
+- Static balance of the plates (wiring, all nets): inp 20.90, inn 21.55 fF (before 11.56, 11.42 fF).
 
 ## Cost of the sign-off (design review L8)
+
+### First measurement (CI run of 3115441)
 The whole `.ci/run` on a clean clone of 3115441 (empty HOME, 8 cores; two or three cores busy with the
 crossed-corner runs for its first 50 minutes): 110.5 minutes, ending SIGNOFF FAIL on three items that
 were then added to the pending list. Minutes a bench, summed over its runs (each run one ngspice
@@ -541,7 +660,7 @@ than cores):
 | noise | 5 | 1 | 0.2 |
 | comparator pair's own run (DRC, LVS, pair bench) | | about 3 | |
 
-- Over the 60-minute budget. The long pole is conversion at ff_cold at 25 MS/s: about 100 ms a time
+- (First measurement) Over the 60-minute budget. The long pole was conversion at ff_cold at 25 MS/s: about 100 ms a time
   point there against 60 ms at ss_cold (a 5-period scratch copy, schematic pair: 336 s with KLU and
   trapezoidal, 287 s with Gear, 387 s with the Sparse solver), and signoff starts it only when the
   rows before it in the locked file have been started, about 50 minutes in; the fault's 50 offset
@@ -549,3 +668,29 @@ than cores):
   decisions, and the vote runs at a 40 ps step (20 % less) changed one vote count of twenty at ff_cold.
 - Each channel record is simulated once: every conversion log holds one "Initial Transient
   Solution" (the bench fails otherwise).
+
+### Second measurement (2026-12-20, the plate shields and the wider SR stage)
+The whole sign-off (`make signoff`: both configurations, the R1 fault included) in a clean work tree
+before the CI run, 8 cores and nothing else running for most of it: 19.6 minutes of wall time and
+134 CPU-minutes (`time`: user); the spec check 977 s, the fault 200 s. Minutes a bench (summed as
+above):
+
+| bench | runs | minutes summed | longest run |
+|---|---|---|---|
+| conversion | 8 | 39.7 | ff_cold at 25 MS/s, 8.6 |
+| offset | 50 | 28.1 | 0.7 |
+| offset again, fault r1_no_half_step | 50 | 23.5 | 0.5 |
+| tone | 1 (four ngspice processes) | 4 x 5.7 | 5.7 |
+| calshort | 5 | 19.5 | ff_cold, 5.0 |
+| trim | 5 | 12.1 | ff_cold, 3.0 |
+| sampler | 5 | 4.7 | ff_hot, 1.1 |
+| cdac | 50 | 5.7 | 0.2 |
+| comparator | 5 | 1.9 | 0.5 |
+| noise | 5 | 0.2 | 0.0 |
+
+- No bench was made cheaper between the two measurements: the same commit's benches ran four to six
+  times faster on this session's machine (conversion at ff_cold, 25 MS/s, on the circuits of
+  3115441: 9.6 minutes alone, build/lead/p_convffc, against 43.1 in that CI run; offset 0.5 minutes
+  a sample against 3.4). The first measurement's machine was slower or more loaded than its core
+  count says; cost in CPU-minutes is what carries over to a smaller machine (134 here, about 2.2 hours
+  of one core).
