@@ -455,6 +455,36 @@ Before this change (build/h1/so_final2): 134 devices, 6374.1 um2 (39.2 x 162.5 u
   residual_offset at most 1.027 mV (ff_cold), conversion_time 25.17 ss_cold and 25.20 ns ss_hot
   (26.72 and 26.20 before), tone 50.06 dB (49.26 before).
 
+### Figures before and after extraction (the final pair: plate shields, SR stage 5.04/2.52)
+The same benches on the pair's schematic (`signoff sim ... --schematic`, build/sch in a clean work
+tree of this change) and on its extraction (capacitance only, fingers merged; the whole sign-off of
+2026-12-20 before the CI run). Worst of 10 samples a corner for the offset figures; the offset bench
+uses the drawn pair's common-mode table for both.
+
+| figure | netlist | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| trim_step, mV (max 1.6) | schematic | 1.210 | 0.790 | 1.132 | 1.249 | 1.483 |
+| | extracted | 0.839 | 0.565 | 0.771 | 0.868 | 1.044 |
+| trim_range, mV (min 50) | schematic | 37.5 | 24.7 | 35.1 | 38.9 | 46.0 |
+| | extracted | 25.7 | 16.8 | 23.7 | 26.3 | 32.1 |
+| residual_offset, mV (max 1.2) | schematic | 0.836 | 0.563 | 0.844 | 0.852 | 0.844 |
+| | extracted | 0.715 | 0.570 | 0.793 | 1.027 | 0.906 |
+| offset_before, mV | schematic | 11.2 | 10.7 | 11.3 | 11.2 | 11.5 |
+| | extracted | 13.7 | 14.0 | 13.7 | 13.7 | 13.5 |
+| offset_drift, mV | schematic | 1.85 | 4.32 | 2.98 | 2.91 | 1.74 |
+| | extracted | 2.48 | 6.63 | 4.15 | 4.15 | 2.72 |
+| pair_ready, ns (max 1.2) | schematic | 0.669 | 1.020 | | | 0.550 |
+| | extracted | 0.820 | 1.193 | | | 0.652 |
+
+- The wiring on the integration nodes (about 22 fF each) dilutes the trim units: step and range fall
+  by about a third; the layout adds about 2.5 mV to the worst untrimmed offset (the xp/xn wiring
+  differs by 1.0 fF) and the drift grows with the offset it has to trim.
+- conversion_time on the extraction: 25.17 ns ss_cold, 25.20 ns ss_hot at 20 MS/s. On the schematic
+  pair the channel's benches do not run through `signoff sim --schematic`: signoff then supplies the
+  pair's leaves a second time and ngspice loses the sub-circuit after the repeated definition (run
+  folder build/sch/conv: "unknown subckt ... dunsar_nand2"; the same as in the section on the pair as
+  a schematic leaf), so there is no schematic figure for this pair.
+
 ## Offset, trim and comparator benches on the pair (design review L1 to L3, L6)
 
 ### What the offset bench does now
@@ -591,6 +621,14 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
     fs_lv_cold 32 / 0 / 0.491 / 23.43, sf_lv_cold 32 / 0 / 0.533 / 22.31, ff_rchigh 32 / 0 / 0.495 /
     13.99, ss_hv_cold 32 / 0 / 0.645 / 20.36, ff_lv_hot 32 / 0 / 0.477 / 18.77. All convert; ss_rclow
     is 0.5 ns inside the 25 MS/s stretch row's 27.5 ns (23.12 ns with the schematic pair).
+  - comparator bench again on the final pair (plate shields, SR stage 5.04/2.52, ready gates twice;
+    build/x/comparator in a clean work tree of this change): both_high 0 at all twelve crossings;
+    t_ready_ns sf_lv_cold 0.859, sf_lv_hot 0.792, sf_hv_cold 0.704, sf_hv_hot 0.682, fs_lv_cold
+    1.181, fs_lv_hot 1.001, fs_hv_cold 1.019, fs_hv_hot 0.887, ff_lv_hot 0.743, ss_hv_cold 1.024,
+    ff_rchigh 0.667, ss_rclow **1.214** ns: only ss_rclow (ss transistors, 1.62 V, -40 C, low res and
+    cap) stays above the 1.2 ns budget, by 14 ps. conversion at ss_rclow on the final pair, 25 MS/s (build/x/conv_ss_rclow):
+    32 done, 0 wrong, worst 0.545 LSB, t_conv 26.03 ns (26.98 on the layout before), full scale
+    1.208 Vpp.
 - CPU: sampler about 3, comparator about 1.5, cdac (10 samples) about 5, conversion 14 to 20
   CPU-minutes a crossing (36 at sf_hv_cold on the extraction, 41 at ff_rchigh).
 - The cdac bench's DNL at the crossings it was run at (sf_lv_cold, sf_lv_hot, fs_lv_cold, fs_lv_hot,
@@ -694,3 +732,10 @@ above):
   a sample against 3.4). The first measurement's machine was slower or more loaded than its core
   count says; cost in CPU-minutes is what carries over to a smaller machine (134 here, about 2.2 hours
   of one core).
+- The CI run of 88bd783 (`bash .ci/run` on a clean clone, empty HOME, 8 cores, nothing else
+  running): 17.1 minutes of wall time, 125 CPU-minutes; SIGNOFF OPEN for the channel, SIGNOFF PASS
+  for the pair. Every figure of its spec table equals the run above (values.csv compared line by
+  line). Minutes summed a bench: conversion 34.3 (ff_cold at 25 MS/s the longest, 7.4), offset 23.3,
+  the fault's offset runs 21.6, calshort 19.3, trim 10.7, tone 4 x 5.5, cdac 5.1, sampler 4.0,
+  comparator 1.6, noise 0.2. Under the 60-minute budget on 8 cores; on 2 cores the same 125
+  CPU-minutes would take at least an hour.
