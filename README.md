@@ -27,7 +27,9 @@ simulated; every other block is a schematic. Worst of the corners unless a corne
 rows are the worst of 10 fixed-seed mismatch samples a corner. That run took 17.1 minutes
 (issue budget: 60) and ended SIGNOFF OPEN: everything that failed is on the pending list (the parts
 of the specification not built yet, trim_range and device_stress); the pair's own configuration
-ended SIGNOFF PASS. Only `SIGNOFF PASS` is signed off.
+ended SIGNOFF PASS. The same `.ci/run` on a clean clone of aec1d61, which changed only documents
+and pending reasons, took 16.7 minutes, gave the same figures and verdicts, and exited 0. Only
+`SIGNOFF PASS` is signed off.
 
 | row | limit | figure | corners | result |
 |---|---|---|---|---|
