@@ -2,7 +2,12 @@
 #   make netlists                 xschem leaves -> build/cells/NAME.spice
 #   make layout                   the comparator pair's GDS (Magic, layout/dunsar_comppair.tcl)
 #   make bench BENCH=conversion CORNER=tt    one bench at one corner (signoff sim)
-#   make tone                     a 128-sample near-Nyquist tone through the chain at typical
+#   make tone                     a 128-sample near-Nyquist tone through the chain at typical, with
+#                                 the model's SNDR on the same tone beside it
+#   make logic                    the calibration logic's bench (Icarus; no corners)
+#   make flow                     dunsar_digital through OpenROAD on sky130hd (slow and fast corners, DRC)
+#   make cosim                    the channel at typical with dunsar_digital co-simulated (d_cosim)
+#   make plots                    the datasheet's PNG curves from the last sign-off run (docs/plots.py)
 #   make pytest                   the Python tests
 #   make signoff                  the whole sign-off: the comparator pair drawn (signoff/comppair.toml)
 #                                 and the channel (signoff/dunsar.toml); many minutes
@@ -20,7 +25,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 
-.PHONY: netlists bench tone pytest signoff test clean
+.PHONY: netlists bench tone logic flow cosim plots pytest signoff test clean
 
 # Python environment for the post scripts, the model and the tests
 $(VENV)/.done:
@@ -42,6 +47,21 @@ bench: netlists layout $(VENV)/.done
 
 tone: netlists layout $(VENV)/.done
 	signoff sim $(CONFIG) tone --corner tt
+
+logic: $(VENV)/.done
+	signoff sim $(CONFIG) logic
+
+flow: $(VENV)/.done
+	signoff sim $(CONFIG) flow
+
+cosim: netlists layout $(VENV)/.done
+	signoff sim $(CONFIG) cosim --corner tt
+
+# the datasheet's curves (docs/*.png) from the sign-off run in build/signoff; the routed logic's
+# picture from the flow's GDS in that run (layout/png.py)
+plots: $(VENV)/.done
+	$(PYTHON) docs/plots.py build/signoff/dunsar/spec
+	$(PYTHON_EXE) layout/png.py build/signoff/dunsar/spec/flow/tt/orfs/results/sky130hd/dunsar_digital/base/6_final.gds docs/digital-layout.png
 
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q model/tests

@@ -68,7 +68,8 @@ comes first.
 ### Bench notes
 - comparator bench, first version: trim code 31 and cal = 0 leave a built-in offset of half a step
   (0.68 mV at tt), so the "10 uV" input was really 0.69 mV. Fix: code 32 with cal = 1 puts 32 units on
-  each node (nominal offset zero).
+  each node (nominal offset zero on the schematic). On the drawn pair that was no longer so (1.3 to
+  1.8 mV of layout offset): see "Comparator and pair benches measured at the layout offset" below.
 - offset and trim benches: a transient step cap of 5 ps cost 0.29 s per decision; 20 ps gives 0.12 s.
   The trim bench bisects each code inside a 10 mV window around the previous code's Vos (10 steps,
   9.8 uV) and fails if the result sits at a window edge: 1 minute per corner.
@@ -410,7 +411,10 @@ Before this change (build/h1/so_final2): 134 devices, 6374.1 um2 (39.2 x 162.5 u
 - LVS a_p shorted to a_n: mirrored nets shared a bus level where their spans overlapped; pairs share a
   level only where their spans are apart.
 
-### pair_ready missed at ss_cold on the drawn pair (own row, max 1.2 ns) - met
+### pair_ready missed at ss_cold on the drawn pair (own row, max 1.2 ns) - met on the old bench, missed since
+(The figures of this section were measured by the pair bench before it found the comparators' own
+trip point: at about 1.3 mV of layout offset at ss_cold, not at 0.1 mV. Measured at the trip point
+the row gives 1.389 ns at ss_cold: see "Comparator and pair benches measured at the layout offset".)
 - Figures before (pair/CORNER, extracted): tt 0.893, ss_cold 1.339, ff_hot 0.700 ns; the schematic gives tt
   0.654, ss_cold 1.001 ns.
 - Where the time goes at ss_cold (scratch decks build/h1/dbg, one net group's wiring removed at a
@@ -455,6 +459,31 @@ Before this change (build/h1/so_final2): 134 devices, 6374.1 um2 (39.2 x 162.5 u
   residual_offset at most 1.027 mV (ff_cold), conversion_time 25.17 ss_cold and 25.20 ns ss_hot
   (26.72 and 26.20 before), tone 50.06 dB (49.26 before).
 
+### Comparator and pair benches measured at the layout offset, not at the trip point (review F2)
+- Symptom: pair_ready at ss_cold read 1.193 ns "at 0.1 mV"; the comparator bench's t_ready at 10 uV
+  and at 0.1 mV were nearly equal (tt 0.834 and 0.836 ns), and +-10 uV decided alike (found while the
+  R4 fault was written: h3, 2026-12-20).
+- Cause: with the trims at code 32 and cal = 1 the decks took the offset to be zero. On the drawn pair
+  both comparators trip at +1.30 (ss_cold) to +1.83 mV (ff_hot), from about 0.9 fF of layout
+  imbalance; every case was an input of 1.3 to 1.8 mV.
+- Fix (benches/comparator.sp, benches/pair.sp): each deck first finds each comparator's trip point at
+  its corner (short three-slot transients that read the third slot: the first decision after the
+  operating point trips about 0.09 mV higher at tt), then measures at trip +-10 uV and trip + 0.1 mV,
+  a select signal giving each comparator its own input in its own slot, the first slot unmeasured. A
+  figure is withheld if the search does not bracket the trip point or a decision goes the wrong way
+  or comes late.
+- After (signoff sim, 2026-12-20): trip points A / B tt 1.597 / 1.597, ss_cold 1.304 / 1.304, ss_hot
+  1.709 / 1.704, ff_cold 1.485 / 1.487, ff_hot 1.831 / 1.831 mV. pair_ready tt 0.906, ss_cold 1.389
+  (missed, max 1.2), ff_hot 0.722 ns; comparator t_ready_100uv_ns tt 0.921, ss_cold 1.412, ss_hot 1.200,
+  ff_cold 0.730, ff_hot 0.733 ns; both_high 0 ns at every corner, the lower output's peak up to 0.278 V
+  (ff_hot) against 0.024 to 0.035 V before.
+- At ss_cold a 10 uV decision takes about 2 ns and each moves the next one's trip point towards outp
+  by more than 10 uV over eight decisions (the same with reltol 1e-5), so t_ready_ns at 10 uV is not
+  printed at ss_cold (no row reads it).
+- Cost: comparator about 1.4 CPU-minutes a corner (0.4 before), pair 3 to 4.5 (0.75 before).
+- Not yet attempted: pair_ready at ss_cold (pending). The conversion rows, which judge the channel's
+  real residues, are met; the crossed corners' ready times were measured with the old bench.
+
 ### Figures before and after extraction (the final pair: plate shields, SR stage 5.04/2.52)
 The same benches on the pair's schematic (`signoff sim ... --schematic`, build/sch in a clean work
 tree of this change) and on its extraction (capacitance only, fingers merged; the whole sign-off of
@@ -475,6 +504,7 @@ uses the drawn pair's common-mode table for both.
 | | extracted | 2.48 | 6.63 | 4.15 | 4.15 | 2.72 |
 | pair_ready, ns (max 1.2) | schematic | 0.669 | 1.020 | | | 0.550 |
 | | extracted | 0.820 | 1.193 | | | 0.652 |
+| | extracted, at the trip point (F2) | 0.906 | 1.389 | | | 0.722 |
 
 - The wiring on the integration nodes (about 22 fF each) dilutes the trim units: step and range fall
   by about a third; the layout adds about 2.5 mV to the worst untrimmed offset (the xp/xn wiring
@@ -674,6 +704,176 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
   0.875 V, ff_hot 0.854 to 0.857 V). At every corner in the whole sign-off of 2026-12-20 before the
   CI run: tt 6.109, ss_cold 14.68, ss_hot 8.652, ff_cold 17.72, ff_hot 7.772 uV; plate_difference met.
 - Static balance of the plates (wiring, all nets): inp 20.90, inn 21.55 fF (before 11.56, 11.42 fF).
+
+## Calibration logic and its flow (rtl/dunsar_digital.sv; benches logic, flow)
+
+### What was built
+`dunsar_digital`: a two-flop reset synchroniser; on the falling clk it captures the conversion that
+ended at the last rising edge (A's and B's vote counts, B's decision 8, done, the weighted code); on
+the rising clk a one-hot trial bit walks the trims MSB first: one conversion discarded after every
+change, then three conversions with done counted (five on the last two bits), majorities A >= 8 of
+15 and B >= 6 of 11, then A >= 13 of 25 and B >= 10 of 19 (B's decision 8 of the last counted
+conversion dropped); recal restarts the search; code_valid = done and not cal during that
+conversion. 225 cells and 52 flip-flops after synthesis (2482 um2); 86.2 x 86.2 um routed.
+The logic bench (tb/, Icarus): a behavioural channel (ideal redundant SAR, trip point vos0 + step
+(code - 31.5) lowered by step/2 in cal, seeded Gaussian noise a decision, conversions cut at random
+without done), 113 cases: steps 0.57 to 1.6 mV, offsets from zero to beyond the reach with both signs
+and A and B different, 0.4 mV noise at the rounding boundaries, 10 % and 30 % cut conversions, reset
+and recal in the middle of a search, recal after a +-4 mV drift, 60 seeded random cases. Checks: each
+residual within step/2 + 1.5 sigma (a code at 0 or 63 beyond reach is flagged, not failed), every
+search decision against a reference of the last counted votes, cal_done within 8 us, changes on the
+rising edge only, the decoder's weight sum, codes within 0.5 LSB + residual + 4 sigma of the held input,
+code_valid exact. Scratch mutations in copies outside the project (no discard, B counting its 12th
+vote, flipped polarity, code_valid from cal_done, weight 128 for 120, three conversions on the last
+bits, B's threshold 5, done ignored, code_valid without done, a swapped vote bit) each made the bench
+fail (2 to 7111 failures).
+
+### Vote count cast (logic, lint)
+Symptom: Verilator -Wall, WIDTHEXPAND on `5'(vote_b8 & ~last_conv)`. Cause: the cast widened
+`~last_conv` to five bits before the AND; right only because the zero-extended vote masked the upper
+bits. Fix: a named one-bit wire `count_b8`.
+
+### Two Icarus versions (logic)
+Symptom: with /usr/bin first on PATH the bench did not compile ("break statements not supported").
+Cause: /usr/bin/iverilog is 12.0, /usr/local/bin/iverilog 13.0. Fix: loops with a stop flag and
+case functions; the bench compiles under both and prints the same figures.
+
+### Decoder check after a drift (logic, a bench error)
+Symptom: two failures, codes 0.94 and 1.12 LSB from the held input (cases 51, 52). Cause: the bench
+compared codes with the ideal quantizer between a modelled offset drift and the end of the recal
+that follows it. Fix: that check is suspended from the drift to the recal's cal_done.
+
+### Flow (benches/flow.py, flow/)
+ORFS on sky130hd with CORNERS = slow fast (ss -40 C 1.60 V, ff -40 C 1.95 V), HOLD_SLACK_MARGIN 0.1,
+SKIP_CTS_REPAIR_TIMING and a POST_CTS_TCL that sets the port budgets from the built tree; the bench
+times the routed design with OpenRCX parasitics, one corner loaded at a time, and counts the detailed
+router's DRC markers and the KLayout deck's on 6_final.gds. First run (signoff sim, 2026-12-20):
+setup slack 5.359 ns (slow), hold slack 0.162 ns (fast), 0 DRC markers; 1.6 minutes, 2.2 CPU-minutes.
+Open: both corners are timed with the one nominal parasitic extraction, not min and max RC.
+
+## Model (model/dunsar_model.py; benches model, tone)
+
+### What was built
+One function an error source, each with its equation: the sampler's held sample as a polynomial of
+the input with its sampling instant (fitted from a short transistor sampler run clocked and loaded as
+in the channel); the CDAC's steps drawn unit by unit from the netlist's cap_mim_m3_1 sizes with
+sigma_u = 0.47 % / sqrt(W L); each comparator's offset after the architecture's voted rounding
+search at the corner's trim step (the pair at codes 31 and 32) with the noise on its votes; the noise
+estimate of .noise a decision (labelled an estimate); jitter of 1 ps rms (the architecture's budget,
+not measured: the clock is the bench's); decision times from a short transistor conversion, a
+decision not done by the rising clk reading 0. The `model` bench runs a 16-conversion 20 MS/s record
+first and prints no SNDR unless all 16 are done and none is wrong (second review, case 1); then 20
+fixed-seed draws of a 1024-sample tone of 511 cycles, the lowest printed as sndr_db.
+
+### benches/model.py could not import the model package (model, tt)
+Symptom: "cannot import name 'dunsar_model' from partially initialized module 'model'". Cause: Python
+puts the script's folder first on its path, so `model` named benches/model.py. Fix: the project root
+goes ahead of benches/ (waves.py inserts it on import; model.py and modelsim.py import it first).
+
+### Model and transistor record sampled 67 ps apart (tone, tt, first run with the agreement)
+Symptom: sndr_delta_db 0.592 (model 49.469 against 50.061 dB); the model's held inputs 0.408 LSB rms
+from the record's, 82 of 128 codes equal. Cause: a sine fitted to the record's held inputs puts its
+sampling instant 60.4 ps after the clock's vdd/2 crossing; the sampler-fit deck gave -7.1 ps, because
+its clock inverters drove the sampler alone, while in the channel clk_i also drives the SAR's clock
+inputs. Fix: the fit deck loads clk_i with the same cells (t_s 55.1 ps): delta 0.066 dB, 112 of 128
+codes equal, held inputs 0.161 LSB rms apart.
+
+### CDAC spread against the cdac bench (a check, not a failure)
+Over 10 samples of `cdac` at tt the spread of the eight step weights is 0.94 of the model's (pooled;
+95 % interval 0.84 to 1.16); the kit widens each side of a unit by 0.15 um in its mismatch term, which
+gives 0.285 % against the model's 0.313 % (ratio 0.91): the model is slightly pessimistic. The second
+step alone is 0.38 of the model, not explained. Median |DNL| 0.0235 LSB on the bench, 0.027 in the model.
+
+### Not modelled
+Decision times are the record's slowest for each decision, with no dependence on the residue;
+kickback, DAC settling and the trim's non-linearity are not in the model.
+
+## Faults for the design review's tests (R2 to R7; signoff/faults)
+
+Each patch says in its first lines that it is a deliberate test bug. signoff copies the project,
+applies the patch, runs the entry's build and then the faulted row alone at every corner.
+- R2 (`short` a plain NMOS, on plate_difference), R3 (one square MIM a half, on cdac_dnl), R5 (plain
+  nfet_01v8 drivers to vref, on code_errors) and R6 (four delay units after every decision, on
+  conversions_done) are caught in the runs on patched copies (2026-12-20): 212858 uV at ss_cold; 0.79
+  to 0.91 LSB at ss_cold and ff_cold; 24 codes wrong at ss_cold; 0 of 32 done at ss_cold at 25 MS/s.
+
+### A fault cannot target a stretch row (R6)
+Seen: a fault on a stretch copy of a row in a scratch configuration: "no item ... went from pass to
+fail (error run: the check judged nothing)"; a stretch row gates nothing. With the R6 fault the 25 MS/s
+runs print no t_conv_ns (conversions cut), so conversion_time_25 reads "not measured" anyway. The
+entry targets conversions_done, the review's test for R7: 0 of 32 at ss_cold; at 20 MS/s the fault's
+conversion time is 29.19 ns (conversion_time, 37.5 ns, still met).
+
+### R4 fault (SR stage bypassed) not caught by both_high - listed miss
+Symptom: with the SR stage's cross-coupled gates on vss (each output a plain inverter on its latch
+node), both_high is 0 ns at every corner; the lower output peaks at 12 mV ss_cold and 14 mV tt.
+Cause: the comparator bench's +-10 uV inputs are not at the drawn pair's trip point (comparator A
+trips at +1.69 mV at tt at code 32 with cal, scratch bisection), so every case decides the same way;
+even within 10 uV of the trip point (and within 1 uV, where A is still undecided at the window's
+end) the faulted outputs stay one-hot, the lower at most 0.43 V at tt and 0.012 V at ss_cold. Fix:
+none; a design is not changed to catch a fault. Listed in signoff/pending.
+
+### R7 fault (clear without its delay) not caught - listed miss
+Symptom: conversions_done 32 of 32 and code_errors 0 at all five corners at 25 MS/s with the clear's
+two delay units removed. Cause: from the bench clock's rise to done9's fall there are still 0.67 ns at
+ff_cold; the register's capture wins against the NAND, the inverter and the bit cell's clear at every
+locked corner. Fix: none; listed in signoff/pending.
+
+## Co-simulation of the calibration logic with the channel (benches/cosim.py; second review, case 2)
+
+### What the bench does
+The channel at tt with the drawn pair's extraction and `dunsar_digital` in ngspice's d_cosim (Icarus,
+`benches/cosim_top.sv`: one 13-bit input vector, one 23-bit output vector; the first node of an
+XSPICE vector is its most significant bit, seen on a two-input scratch deck). One fixed-seed mismatch
+sample (seed 7, the kit's mismatch switched on in a copy of the corner's header). Three ngspice runs
+side by side with the same instances in the same order: the co-simulation (reset, search with a live
+full-scale tone, then 36 conversions with cal low: a ramp through zero and the tone), and two runs
+with the trims held at 31 and at 32 and cal low that give the known offsets. A comparator's trip
+point in conversion is read from its own decisions against the plate residue at each of its fires.
+
+### The operating point failed with the logic driving cal and the trims (cosim, tt)
+Symptom: "gmin stepping failed", "source stepping failed", then a transient operating point; the
+runs with the trims and cal from fixed sources found their operating point at once. Cause: the
+bridges' outputs at time 0 (the logic not yet evaluated); a scratch copy with only cal, or only the
+trims, from the bridges converged, and one with both converged only by source stepping. Fix: the
+channel's cal and trim pins are B sources that hold 0 V while time is 0 and follow the bridges after
+1 ns (the logic is in reset then, cal and trims low).
+
+### A channel run with the logic took twice the conversion bench's time (cosim, tt)
+Symptom: the known-offset runs (44 periods) took over 13 CPU-minutes against about 5 for the
+conversion bench's 36. Cause: ngspice lowers trtol from 7 to 1 when XSPICE devices are present
+("Reducing trtol to 1 for xspice 'A' devices"). Fix: `.option xtrtol=7`, the channel benches'
+setting; the step limit (100 ps) is the same as theirs. 44 periods then took about 7 CPU-minutes
+with the machine fully loaded.
+
+### The last sampling edge's fire has no decision (cosim, tt)
+Symptom: "clk_a fire at 3417.938 ns: neither rail crossed vdd/2 within 5 ns". Cause: the run stops
+6 ns after the last sampling edge, whose conversion is not part of the record. Fix: the residues and
+decisions are read up to the last sampling edge.
+
+### Residues within 30 uV of the trip point are called either way (cosim, tt)
+Symptom: comparator B after release: a residue of -0.003 mV called low and one of -0.031 mV called
+high. Cause: the residue is read at one instant before the fire while the comparator integrates over
+its window; a few tens of microvolts of plate movement or kickback decide such near-zero residues.
+Fix: residues called either way within 0.2 mV of each other bound the trip point from both sides
+(the bracket is their overlap); a wider overlap still fails the run.
+
+### Do the three runs draw the same mismatch? (cosim, tt; a one-off check)
+The known-offset deck with its trims set by hand to the codes the logic chose (A 41, B 26), run once
+in the same folder with signoff's start-up file (build/lead/cosim1/spec/cosim/tt/verify): A trips in
+[0.054, 0.073] mV and B in [-0.139, -0.062] mV, against [-0.041, 0.154] and [-0.031, -0.003] mV in the
+co-simulation after release: the same draws to within 0.1 mV. A first try of the same deck started
+by hand without signoff's start-up file (SPICE_USERINIT_DIR, whose `set ngbehavior=hsa` sets how the
+kit's parameters and mismatch are read) gave A +2.45 and B +4.5 mV: decks are only comparable under
+the same start-up file.
+
+### First figures (signoff sim, tt, build/lead/cosim1)
+Known offsets A -7.275 mV, B +4.406 mV (11.7 mV apart, of opposite sign); the logic chose A 41 and
+B 26; residuals with cal low A +0.057 mV (trip point in [-0.041, 0.154] mV), B -0.017 mV (in
+[-0.031, -0.003] mV); 36 conversions after release, all done, no code beyond 0.75 LSB;
+cal_time_us 1.500 (reset release to cal_done: 2 periods of synchronisation and 28 conversions).
+12.8 minutes of wall time and 25.9 CPU-minutes for the three runs, with the machine loaded by other
+runs.
 
 ## Cost of the sign-off (design review L8)
 
