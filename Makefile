@@ -61,7 +61,7 @@ cosim: netlists layout $(VENV)/.done
 # picture from the flow's GDS in that run (layout/png.py)
 plots: $(VENV)/.done
 	$(PYTHON) docs/plots.py build/signoff/dunsar/spec
-	$(PYTHON_EXE) layout/png.py build/signoff/dunsar/spec/flow/tt/orfs/results/sky130hd/dunsar_digital/base/6_final.gds docs/digital-layout.png
+	$(PYTHON_EXE) layout/png.py build/signoff/dunsar/spec/flow/tt/orfs/results/sky130hd/dunsar_digital/base/6_final.gds docs/digital-layout.png 800
 
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q model/tests

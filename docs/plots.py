@@ -23,8 +23,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))          # the project root first: `model` is the package, not benches/model.py
 from model.metrics import decisions_to_codes, parse_decisions  # noqa: E402
 from waves import crossings, read_wrdata, value_at  # noqa: E402
 
@@ -80,7 +80,7 @@ def sndr_corners(spec: Path):
     model = dict(v["sndr"])
     fig, ax = plt.subplots(figsize=SIZE)
     x = np.arange(len(CORNERS))
-    ax.bar(x, [model[c] for c in CORNERS], width=0.5, label="model, lowest of its mismatch draws")
+    ax.plot(x, [model[c] for c in CORNERS], "o", ms=9, label="model, lowest of its 20 mismatch draws")
     if "tone" in v:
         ax.plot([0], [dict(v["tone"])["tt"]], "k*", ms=12, label="transistor tone, tt (128 samples)")
     ax.axhline(44, color="r", lw=1, label="row sndr, 44 dB")

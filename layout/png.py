@@ -1,9 +1,9 @@
 """Picture of a drawn layout, for the docs.
 
-    $PYTHON_EXE layout/png.py build/gds/dunsar_comppair.gds docs/comppair-layout.png
+    $PYTHON_EXE layout/png.py build/gds/dunsar_comppair.gds docs/comppair-layout.png [HEIGHT]
 
 Draws the GDS's top cell with the SKY130 layers that matter to a reader (wells, diffusion, poly,
-local interconnect, metal 1 to 4, the vias), on a white ground, at most 1600 pixels tall.
+local interconnect, metal 1 to 4, the vias), on a white ground, HEIGHT pixels tall (1600 unless given).
 """
 import sys
 
@@ -26,7 +26,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png):
+def main(gds, png, height=1600):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -47,12 +47,11 @@ def main(gds, png):
     view.max_hier()
     view.zoom_fit()
     box = layout.top_cell().dbbox()
-    height = 1600
     width = max(200, int(height * box.width() / box.height()))
     view.save_image_with_options(png, width, height, 0, 0, 0, box.enlarged(1.0, 1.0), False)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: png.py LAYOUT.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: png.py LAYOUT.gds OUT.png [HEIGHT]")
+    main(sys.argv[1], sys.argv[2], *(int(a) for a in sys.argv[3:]))

@@ -22,14 +22,15 @@ that a start-up calibration search sets. The technique follows Kull et al., ISSC
 
 ## Results
 
-Every figure below is from one run: @@RUNNAME@@. The comparator pair is drawn and its extraction
+Every figure below is from one run: the CI run of 370c8a7 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-20: 53.5 minutes, exit 0). The comparator pair is drawn and its extraction
 (capacitance only) is simulated wherever a bench holds it; every other analog block is a schematic;
 the calibration logic is its RTL (logic bench, co-simulation) and its routed gates (flow). Worst of
 the corners unless a corner is named; offset rows are the worst of 10 fixed-seed mismatch samples a
 corner. The channel's sign-off ended SIGNOFF OPEN (everything that failed is on the pending list:
-trim_range, device_stress and the faults R4 and R7 that their tests do not catch); the pair's own
-configuration ended SIGNOFF PASS. Only `SIGNOFF PASS` is signed off. The datasheet
-(`docs/datasheet.md`) has every row at every corner.
+trim_range, device_stress and the faults R4 and R7 that their tests do not catch), and so did the
+pair's own configuration (pair_ready at ss_cold, measured at the comparators' own trip point since
+this issue). Only `SIGNOFF PASS` is signed off. The datasheet (`docs/datasheet.md`) has every row at
+every corner.
 
 | row | limit | figure | corners | result |
 |---|---|---|---|---|
@@ -61,14 +62,15 @@ configuration ended SIGNOFF PASS. Only `SIGNOFF PASS` is signed off. The datashe
 | own: device_stress (sampler) | <= 1.98 V | 1.930 tt, 1.929 ss_cold, 1.894 ss_hot, 2.080 ff_cold, 2.083 ff_hot V | all five | missed at ff (pending) |
 | own: noise_estimate (.noise, an estimate; printed) | none (budget 400 uV) | 259 tt, 219 ss_cold, 290 ss_hot, 231 ff_cold, 304 ff_hot uV rms | all five | printed |
 | own: offset_drift (printed) | none | 2.48 tt, 6.63 ss_cold, 4.15 ss_hot, 4.15 ff_cold, 2.72 ff_hot mV | all five | printed; recalibration rule in the datasheet |
-| faults R1, R2, R3, R5, R6 (design review) | each must fail its row | @@FAULTS@@ | all five | @@FAULTRESULT@@ |
+| faults R1, R2, R3, R5, R6 (design review) | each must fail its row | R1 residual_offset 1.410 mV (ss_hot sample 2); R2 plate_difference 212858 uV (ss_cold); R3 cdac_dnl 0.913 LSB (ff_cold); R5 code_errors 24 (ss_cold, 25 MS/s); R6 conversions_done 0 (ss_cold, 25 MS/s) | all five | caught |
 | faults R4, R7 | must fail both_high, conversions_done | not caught: both rows still met with the fault | all five | listed misses (pending) |
 
 The crossed corners (sf, fs, ff at low supply, ss at high supply, transistors against passives) were
 run by hand outside CI with `signoff/crossed.toml`; what they showed is in the design notes (section
 "Crossed corners"): the sampler's device stress exceeds 1.98 V at every 1.98 V crossing (pending),
-the drawn pair's clock-to-ready is 1.214 ns at ss_rclow against the 1.2 ns budget, and everything
-else converts and meets its rows.
+and everything else converts and meets its rows. Their comparator figures (1.214 ns of
+clock-to-ready at ss_rclow) were measured before the comparator benches found the comparators' own
+trip point (review F2), so they are not at 10 uV or 0.1 mV; they were not run again (pending).
 
 ## Tools this project needs
 

@@ -10,7 +10,7 @@ ISSCC 2014, paper 22.1). Each comparator has a 6-bit capacitive offset trim, whi
 calibration logic `dunsar_digital` sets by a majority-voted binary search with the comparator inputs
 shorted. The sequencer and SAR registers are transistor-level cells.
 
-Every figure below is from one run, named where it is used: @@RUNNAME@@. The comparator pair is
+Every figure below is from one run, named where it is used: the CI run of 370c8a7 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-20: 53.5 minutes, exit 0). The comparator pair is
 drawn and its extraction (capacitance only) is simulated wherever a bench holds it; every other
 block is a schematic; the calibration logic is its RTL in the logic bench and the co-simulation, and
 its routed gates in the flow. Only `SIGNOFF PASS` of the project's sign-off command is signed off;
@@ -86,7 +86,7 @@ this run ended SIGNOFF OPEN: what fails is on the pending list (section "Missed 
 
 <!-- tables.py: begin (generated from values.csv; edit docs/tables.py, not this table) -->
 
-Figures of the whole sign-off of 2026-12-20 (trial). Each corner shows its figure, or the least and greatest of its fixed-seed
+Figures of the CI run of 370c8a7 (bash .ci/run on a clean clone, empty HOME, 8 cores, 2026-12-20). Each corner shows its figure, or the least and greatest of its fixed-seed
 mismatch samples. Typical is tt (the median of its samples where the row has them).
 
 | row | limit | samples | tt | ss_cold | ss_hot | ff_cold | ff_hot | least | typical | greatest | netlist |
@@ -125,14 +125,15 @@ mismatch samples. Typical is tt (the median of its samples where the row has the
 
 | figure | limit or rule | least | typical (tt) | greatest | where the worst is | run |
 |---|---|---|---|---|---|---|
-| sampler device stress (largest gate-source, gate-drain or drain-source voltage) | 1.98 V | 1.894 V (ss_hot) | 1.930 V | 2.083 V (ff_hot) | ff: the bootstrap switch's inverter overshoot at the clock edges; missed, three recorded attempts | @@RUNNAME@@, schematic sampler |
+| sampler device stress (largest gate-source, gate-drain or drain-source voltage) | 1.98 V | 1.894 V (ss_hot) | 1.930 V | 2.083 V (ff_hot) | ff: the bootstrap switch's inverter overshoot at the clock edges; missed, three recorded attempts | CI run of 370c8a7, schematic sampler |
 | full scale (256 LSB of the fitted line), 25 MS/s | >= 1.2 Vpp | 1.212 Vpp (ff_hot) | 1.224 Vpp | 1.235 Vpp (ss_cold) | ff_hot | same run, pair extracted |
 | comparator input noise (.noise at the start of integration: an estimate) | budget 400 uV rms | 219 uV (ss_cold) | 259 uV | 304 uV (ff_hot) | ff_hot | same run, pair extracted |
 | CDAC DNL of the ideal search with the measured step weights, 10 samples a corner | <= 0.5 LSB | 0.008 LSB | 0.023 LSB (median) | 0.043 LSB | ff | same run, CDAC schematic, mismatch |
 | offset before trim (mean of codes 31 and 32), 10 samples a corner | printed | 2.45 mV | 8.56 mV (median) | 14.0 mV (ss_cold) | | same run, pair extracted, mismatch |
 | offset drift: residual after a search at the corner's temperature, read at the other end of -40 to 100 C | printed; recalibration rule below | 0.60 mV | 1.31 mV (median) | 6.63 mV (ss_cold, -40 to 100 C) | | same run, pair extracted, mismatch |
 | code_errors, conversions_done (25 MS/s, 32 conversions) | 0 wrong, 32 of 32 | 0, 32 | 0, 32 | 0, 32 | | same run |
-| both_high (10 uV input) and plate_difference (cal, live tone) | 0 ns, 50 uV | 0 ns, 6.1 uV | 0 ns, 6.1 uV | 0 ns, 17.7 uV (ff_cold) | see "Missed and open" on the 10 uV input | same run |
+| both_high (each comparator's own trip point +-10 uV) and plate_difference (cal, live tone) | 0 ns, 50 uV | 0 ns, 6.1 uV | 0 ns, 6.1 uV | 0 ns, 17.7 uV (ff_cold) | ff_cold | same run |
+| pair_ready (the drawn pair alone, 0.1 mV above each comparator's own trip point) | 1.2 ns | 0.722 ns (ff_hot) | 0.906 ns | 1.389 ns (ss_cold) | ss_cold: missed (below) | same run, signoff/comppair.toml |
 | co-simulation (tt, one mismatch sample, seed 7): known offsets, trims chosen, residuals with cal low | residuals within 1.2 mV | A -7.275 mV before, code 41, +0.057 mV after | B +4.406 mV before, code 26, -0.017 mV after | 36 conversions after release, all done, 0 wrong | | same run |
 | calibration logic: cells, routed area, slack | flow rows | 225 cells, 52 flip-flops | 86.2 x 86.2 um die | setup +5.36 ns (slow), hold +0.16 ns (fast), 0 DRC markers | | same run, sky130hd |
 
@@ -146,11 +147,11 @@ time constant; a recalibration takes 28 conversions (1.4 us), during which `code
 
 ## Power and figure of merit
 Power from vdd and vref together at 1.8 V, 27 C, 20 MS/s with a full-scale near-Nyquist tone: 0.333 mW
-(row power, limit 0.8 mW; @@RUNNAME@@, pair extracted, other blocks schematic). The calibration logic's
+(row power, limit 0.8 mW; CI run of 370c8a7, pair extracted, other blocks schematic). The calibration logic's
 power is not in this figure (its gates switch on every clock; not simulated). With the transistor
 tone's SNDR at tt (50.06 dB, 128 samples, M = 63, near Nyquist): ENOB = (50.06 - 1.76) / 6.02 = 8.02 bits,
 Walden figure of merit P / (2^ENOB fs) = 0.333 mW / (260 x 20 MS/s) = 64 fJ a conversion step; Schreier
-figure of merit SNDR + 10 log10(fs / 2 / P) = 124.8 dB. With the model's lowest SNDR at the worst corner
+figure of merit SNDR + 10 log10(fs / 2 / P) = 50.06 + 104.8 = 154.8 dB. With the model's lowest SNDR at the worst corner
 (49.00 dB, ss_hot): ENOB 7.85 bits.
 
 ## Layout
@@ -164,7 +165,7 @@ figure of merit SNDR + 10 log10(fs / 2 / P) = 124.8 dB. With the model's lowest 
 ![calibration logic, routed](digital-layout.png)
 
 ## Curves
-Made by `docs/plots.py` from the run's folders (`make plots`), @@RUNNAME@@:
+Made by `docs/plots.py` from the run's folders (`make plots`), CI run of 370c8a7:
 
 ![transistor tone and model spectrum](tone-spectrum.png)
 ![SNDR at each corner](sndr-corners.png)

@@ -939,3 +939,42 @@ above):
   the fault's offset runs 21.6, calshort 19.3, trim 10.7, tone 4 x 5.5, cdac 5.1, sampler 4.0,
   comparator 1.6, noise 0.2. Under the 60-minute budget on 8 cores; on 2 cores the same 125
   CPU-minutes would take at least an hour.
+
+### Third measurement (CI run of 370c8a7: the model, the logic, the flow, the co-simulation, faults R1 to R7)
+`bash .ci/run` on a clean clone of 370c8a7 with an empty HOME, 8 cores, nothing else running: 53.5
+minutes of wall time (issue budget: 75), exit 0; SIGNOFF OPEN for the channel and for the pair. The
+channel's spec check took 1614 s, its faults 1576 s (the seven faulted rows, each at every corner,
+side by side). Its values.csv equals line for line that of a whole sign-off of the same sources run
+earlier the same afternoon on a loaded machine (45.9 minutes, 299 CPU-minutes by `time`, the R1 fault
+only). Minutes a bench, summed over its runs (each run's folder from its first to its last file: a
+wall time, inflated where more processes ran than cores; tone runs four ngspice processes, cosim
+three, model two, so their CPU time is up to that many times their figure):
+
+| bench | runs | minutes summed | longest run |
+|---|---|---|---|
+| conversion | 8 | 47.9 | tt, 10.5 |
+| model | 5 (two processes each) | 39.6 | ff_cold, 12.7 |
+| offset | 50 | 35.6 | 0.9 |
+| calshort | 5 | 22.8 | ff_cold, 4.9 |
+| cosim | 1 (three processes) | 16.9 | 16.9 |
+| trim | 5 | 15.9 | ff_cold, 4.2 |
+| tone | 1 (four processes, then two) | 12.9 | 12.9 |
+| cdac | 50 | 6.3 | 0.2 |
+| comparator | 5 | 5.9 | ss_hot, 1.3 |
+| sampler | 5 | 4.8 | ff_cold, 1.2 |
+| flow | 1 | 1.4 | 1.4 |
+| noise | 5 | 0.2 | 0.0 |
+| logic | 1 | 0.0 (2.5 s) | |
+| fault r1 (offset) | 50 | 51.8 | 1.3 |
+| fault r2 (calshort) | 5 | 42.9 | ss_hot, 11.1 |
+| fault r3 (cdac) | 50 | 10.5 | 0.3 |
+| fault r4 (comparator) | 5 | 9.4 | ss_cold, 2.2 |
+| fault r5 (conversion, 25 MS/s) | 5 | 46.5 | ff_cold, 15.0 |
+| fault r6 (conversion, 25 MS/s) | 5 | 48.6 | ff_cold, 15.9 |
+| fault r7 (conversion, 25 MS/s) | 5 | 41.1 | ff_hot, 13.5 |
+| the pair's own configuration: pair bench | 3 | 13.7 (its spec check 280 s; DRC and LVS 7 s) | ff_hot, 4.6 |
+
+- The faults cost as much as the spec check: three of them rerun the 25 MS/s conversion at every
+  corner. Where time runs short, R5 can move to cdac_dnl, which also catches it at ss_cold (0.73 to
+  1.25 LSB in runs on a patched copy) in about a quarter of the time; not done, since code_errors is
+  the review's own test for R5.
