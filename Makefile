@@ -7,7 +7,11 @@
 #   make logic                    the calibration logic's bench (Icarus; no corners)
 #   make flow                     dunsar_digital through OpenROAD on sky130hd (slow and fast corners, DRC)
 #   make cosim                    the channel at typical with dunsar_digital co-simulated (d_cosim)
-#   make plots                    the datasheet's PNG curves from the last sign-off run (docs/plots.py)
+#   make cosim-slow               the same at ss_hot and ss_cold (outside CI, about an hour on four
+#                                 cores; figures recorded in the design notes)
+#   make offset-50                the offset bench with 50 mismatch samples at ff_hot, the corner with
+#                                 the largest trim step (outside CI; figures in the design notes)
+#   make plots                    the datasheet's PNG curves from the last sign-off run (doc/plots.py)
 #   make pytest                   the Python tests
 #   make signoff                  the whole sign-off: the comparator pair drawn (signoff/comppair.toml)
 #                                 and the channel (signoff/dunsar.toml); many minutes
@@ -25,7 +29,7 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 
-.PHONY: netlists bench tone logic flow cosim plots pytest signoff test clean
+.PHONY: netlists bench tone logic flow cosim cosim-slow offset-50 plots pytest signoff test clean
 
 # Python environment for the post scripts, the model and the tests
 $(VENV)/.done:
@@ -57,16 +61,23 @@ flow: $(VENV)/.done
 cosim: netlists layout $(VENV)/.done
 	signoff sim $(CONFIG) cosim --corner tt
 
-# the datasheet's curves (docs/*.png) from the sign-off run in build/signoff; the routed logic's
+cosim-slow: netlists layout $(VENV)/.done
+	signoff sim $(CONFIG) cosim --corner ss_hot,ss_cold --out build/cosim-slow
+
+offset-50: netlists layout $(VENV)/.done
+	signoff sim $(CONFIG) offset --corner ff_hot --samples 50 --out build/offset-50
+
+# the datasheet's curves (doc/*.png) from the sign-off run in build/signoff; the routed logic's
 # picture from the flow's GDS in that run (layout/png.py)
 plots: $(VENV)/.done
-	$(PYTHON) docs/plots.py build/signoff/dunsar/spec
-	$(PYTHON_EXE) layout/png.py build/signoff/dunsar/spec/flow/tt/orfs/results/sky130hd/dunsar_digital/base/6_final.gds docs/digital-layout.png 800
+	$(PYTHON) doc/plots.py build/signoff/dunsar/spec
+	$(PYTHON_EXE) layout/png.py build/signoff/dunsar/spec/flow/tt/orfs/results/sky130hd/dunsar_digital/base/6_final.gds doc/digital-layout.png 800
 
 pytest: $(VENV)/.done
 	$(PYTHON) -m pytest -q model/tests
 
-# both configurations run, side by side (the pair's is short), and both verdicts count
+# both configurations run side by side, and both verdicts count; the pair's runs share the cores
+# with the channel's (at a lower priority they got almost none and timed out)
 signoff: netlists layout $(VENV)/.done
 	status=0; \
 	signoff run signoff/comppair.toml > build/comppair.signoff.log 2>&1 & pair=$$!; \

@@ -18,6 +18,9 @@ vsn srcn 0 sin({vcm} -0.3 {fin} 0 0 {phase})
 rsp srcp vinp 50
 rsn srcn vinn 50
 vcal cal 0 {calv}
+* the calibration search's half-step unit while in cal
+vbiasn biasn 0 {calv}
+vbiasp biasp 0 0
 vta5 ta5 0 {vdd}
 vta4 ta4 0 0
 vta3 ta3 0 0
@@ -30,5 +33,5 @@ vtb3 tb3 0 0
 vtb2 tb2 0 0
 vtb1 tb1 0 0
 vtb0 tb0 0 0
-xdut vinp vinn clk cal ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
+xdut vinp vinn clk cal biasn biasp ta5 ta4 ta3 ta2 ta1 ta0 tb5 tb4 tb3 tb2 tb1 tb0
 + d8 d7 d6 d5 d4 d3 d2 d1 d0 done vref vdd 0 dunsar_channel

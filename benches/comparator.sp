@@ -3,7 +3,7 @@
 * Three pairs, each on its own input at vcm: x1 at trip + 10 uV, x2 at trip - 10 uV, x3 at trip + 0.1 mV,
 * where trip is the differential input at which that comparator's decision turns (design review R4 and
 * the architecture's clock-to-ready budget mean the input the latch sees, not the input pins: the drawn
-* pair's comparators trip at about +1.3 to +1.7 mV at code 32 with cal = 1). In each 5 ns A evaluates for
+* pair's comparators trip at about +1.3 to +1.7 mV at code 32 with biasn = 1). In each 5 ns A evaluates for
 * 2.4 ns, then B (a comparator of the pair decides every other step of the asynchronous conversion,
 * about every 5 ns at ss_cold); 8 decisions of each comparator. A select signal gives each pair A's
 * input while A decides and B's while B decides; it switches 2.4 ns after each clock edge, when the
@@ -38,9 +38,10 @@ vclkb clkb 0 pulse(0 {vdd} {0.5n + tper/2} 50p 50p {thigh} {tper})
 * select: 0 while A decides, 1 while B decides; edges 2.4 ns after each clock edge (from 2.90 to 2.95 ns,
 * while A's clock is high and latched and B's is low)
 vsel sel 0 pulse(0 1 {0.5n + thigh} 50p 50p {tper/2 - 50p} {tper})
-* trim code 32 with cal = 1: 32 units on each integration node (at code 31 or 32 alone the trim adds half
-* a step, 0.7 mV); the layout's own offset is left in and found by the search
-vcal cal 0 {vdd}
+* trim code 32 with biasn = 1: 32 units on each integration node (at code 31 or 32 alone the trim adds
+* half a step); the layout's own offset is left in and found by the search
+vbiasn biasn 0 {vdd}
+vbiasp biasp 0 0
 vt5 t5 0 {vdd}
 vt1 t1 0 0
 * differential inputs of pair k while A (vak) and while B (vbk) decides; the control section sets them
@@ -61,9 +62,9 @@ e2p inp2 cm dd2 0 0.5
 e2n inn2 cm dd2 0 -0.5
 e3p inp3 cm dd3 0 0.5
 e3n inn3 cm dd3 0 -0.5
-x1 inp1 inn1 clka clkb cal t5 t1 t1 t1 t1 t1 t5 t1 t1 t1 t1 t1 ap1 an1 bp1 bn1 ra1 rb1 vdd 0 dunsar_comppair
-x2 inp2 inn2 clka clkb cal t5 t1 t1 t1 t1 t1 t5 t1 t1 t1 t1 t1 ap2 an2 bp2 bn2 ra2 rb2 vdd 0 dunsar_comppair
-x3 inp3 inn3 clka clkb cal t5 t1 t1 t1 t1 t1 t5 t1 t1 t1 t1 t1 ap3 an3 bp3 bn3 ra3 rb3 vdd 0 dunsar_comppair
+x1 inp1 inn1 clka clkb biasn biasp biasn biasp t5 t1 t1 t1 t1 t1 t5 t1 t1 t1 t1 t1 ap1 an1 bp1 bn1 ra1 rb1 vdd 0 dunsar_comppair
+x2 inp2 inn2 clka clkb biasn biasp biasn biasp t5 t1 t1 t1 t1 t1 t5 t1 t1 t1 t1 t1 ap2 an2 bp2 bn2 ra2 rb2 vdd 0 dunsar_comppair
+x3 inp3 inn3 clka clkb biasn biasp biasn biasp t5 t1 t1 t1 t1 t1 t5 t1 t1 t1 t1 t1 ap3 an3 bp3 bn3 ra3 rb3 vdd 0 dunsar_comppair
 * load: a bit cell input on each output, about 4 fF; the ready outputs drive four set gates of the SAR
 cap1 ap1 0 4f
 can1 an1 0 4f

@@ -25,8 +25,10 @@
 .include benches/channel_fixture.sp
 
 * step limit 100 ps: with 300 ps the truncation control let a latch regenerate in three or four
-* steps and a decision follow the step, not the residue (design notes); KLU solves the matrix
-.option klu
+* steps and a decision follow the step, not the residue (design notes); KLU solves the matrix.
+* bypass: a device whose terminal voltages moved less than the tolerances keeps its last evaluation;
+* at ss_cold the same 32 codes and conversion time within 16 ps, 18 % faster (design notes)
+.option klu bypass=1
 .tran 50p {tstop} 0 100p
 .control
 set num_threads=1

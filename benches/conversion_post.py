@@ -10,12 +10,16 @@ it lies more than 0.75 LSB from that line (0.5 LSB of quantization and 0.25 for 
 input: design review L4), so a code 1 LSB off fails. The line's slope gives the channel's
 differential full scale, 256 LSB (full_scale_vpp; own row: at least 1.2 Vpp). The plates' common
 mode at every fire of A and B is printed (cm_fire_min_v, cm_fire_max_v) for the offset bench's
-parameters (design review L2). t_conv_ns and power_mw are printed only when all 32 conversions are
+parameters (design review L2), with cm_in_table = 1 while they lie inside the offset bench's
+table (benches/cmtable.py). t_conv_ns and power_mw are printed only when all 32 conversions are
 done and none is wrong (second review, case 1): a wrong or cut conversion has no conversion time.
 """
 
 import numpy as np
 
+import os
+
+from cmtable import conv_inside
 from waves import BenchError, deck_param, corner_value, crossings, read_measures, read_wrdata, value_at
 from model.metrics import WEIGHTS
 
@@ -27,7 +31,8 @@ NAMES = ["clk", "topp", "topn", "clk_a", "clk_b", "done9", "done"] + [f"d{k}" fo
 T_HELD = 100e-12
 
 
-def analyse(d):
+def analyse(d, nconv=NCONV):
+    """The record's nconv conversions after the warm-up (the deck's ntone unless a row sets it)."""
     w = read_wrdata(d / "conversion_waves.txt", NAMES)
     s = read_measures(d / "conversion.log", ["ivdd", "ivref"])
     vdd, vref = corner_value("vdd"), corner_value("vref")
@@ -35,12 +40,12 @@ def analyse(d):
     half = vdd / 2
     falls = crossings(t, w["clk"], half, rising=False)
     rises = crossings(t, w["clk"], half, rising=True)
-    if falls.size < NWARM + NCONV:
-        raise BenchError(f"{falls.size} sampling edges, {NWARM + NCONV} expected")
+    if falls.size < NWARM + nconv:
+        raise BenchError(f"{falls.size} sampling edges, {NWARM + nconv} expected")
     fire = crossings(t, w["clk_a"], half, rising=True)
     done9 = crossings(t, w["done9"], half, rising=True)
     tconv, held, codes, dones = [], [], [], []
-    for n in range(NWARM, NWARM + NCONV):
+    for n in range(NWARM, NWARM + nconv):
         ts = falls[n]
         nxt = rises[rises > ts]
         if nxt.size == 0:
@@ -67,9 +72,9 @@ def analyse(d):
     done_count = int(sum(dones))
     # the plates' common mode at every fire after the first sampling edge of the record
     fires = np.r_[fire, crossings(t, w["clk_b"], half, rising=True)]
-    fires = fires[(fires > falls[NWARM]) & (fires < falls[NWARM + NCONV - 1] + 40e-9)]
-    if fires.size < 9 * NCONV:
-        raise BenchError(f"{fires.size} fires in {NCONV} conversions, {9 * NCONV} expected")
+    fires = fires[(fires > falls[NWARM]) & (fires < falls[NWARM + nconv - 1] + 40e-9)]
+    if fires.size < 9 * nconv:
+        raise BenchError(f"{fires.size} fires in {nconv} conversions, {9 * nconv} expected")
     cm = value_at(t, 0.5 * (w["topp"] + w["topn"]), fires - 20e-12)
     print(f"done_count = {done_count}")
     print(f"code_errors = {errors}")
@@ -78,11 +83,13 @@ def analyse(d):
     print(f"full_scale_vpp = {256 * lsb:.4f}")
     print(f"cm_fire_min_v = {np.min(cm):.4f}")
     print(f"cm_fire_max_v = {np.max(cm):.4f}")
-    if done_count == NCONV and errors == 0 and np.all(np.isfinite(tconv)):
+    # the offset bench's common-mode table still covers these fires
+    print(f"cm_in_table = {int(conv_inside(os.environ.get('SIGNOFF_CORNER', ''), np.min(cm), np.max(cm)))}")
+    if done_count == nconv and errors == 0 and np.all(np.isfinite(tconv)):
         power = -(s["ivdd"] * vdd + s["ivref"] * vref)
         print(f"t_conv_ns = {max(tconv) * 1e9:.3f}")
         print(f"power_mw = {power * 1e3:.4f}")
     else:
-        bad = [n for n in range(NCONV) if not dones[n] or abs(dev[n]) > 0.75]
+        bad = [n for n in range(nconv) if not dones[n] or abs(dev[n]) > 0.75]
         print(f"# no t_conv_ns or power_mw: conversions {bad} not done or wrong")
 

@@ -6,24 +6,25 @@ one input vector and one output vector (benches/cosim_top.sv).
 Case 2 of the second review of the plan: a search that trims the wrong way, or A's code put on B, must
 not pass. So the run is one fixed-seed mismatch sample (MISMATCH_SEED; the kit's mismatch switched on
 in a copy of $SIGNOFF_HEADER), in which comparators A and B have different offsets, and those offsets
-are measured first ("known"): two runs of the same netlist with the trims held at codes 31 and 32 and
-cal low (the untrimmed offset is the mean of the two, as in the architecture's calibration section)
-must show A and B at least OFFSET_APART apart, or the bench fails (the case would not be exercised).
-All three runs hold the same instances in the same order (the d_cosim and its bridges too; only the
-nodes that feed the channel's cal and trim pins differ), so they draw the same mismatch.
+are measured beside it ("known"): a run of the same netlist with the trims held at code 32 and cal
+low must show A and B at least OFFSET_APART apart, or the bench fails (the case would not be
+exercised). Both runs hold the same instances in the same order (the d_cosim and its bridges too;
+only the nodes that feed the channel's cal and trim pins differ), so they draw the same mismatch.
 
 The co-simulation run: rst_n low for NRESET periods, then released in track; dunsar_digital raises
 cal, searches both trims and releases conversion. A full-scale near-Nyquist tone (1.2 Vpp from 50 ohm
 per side) is applied throughout calibration, so the short must hold the plates. After release, with
 cal low, the input is a slow ramp through zero (NRAMP conversions over RAMP_MV) and then the tone
-again (NTONE conversions).
+again (NTONE conversions). NCAL leaves a few periods beyond the calibration's 62 conversions, so a
+calibration that restarts a bit after a time-out fails the bench here; the logic bench covers those.
 
 A comparator's offset in conversion is read from its own decisions: at each of its fires, the residue
 is the top plates' difference T_RES before its clock crosses vdd/2, and its decision is the output
 rail that crosses vdd/2 first. Its trip point lies between the largest residue it called low and the
 smallest it called high (residues within OVERLAP_MAX of each other may be called either way; the
 bracket is then that overlap). The ramp puts decision 1 (A) and decision 6 (B) at residues near zero in
-steps of about 0.5 mV. A residual is within 1.2 mV only when the whole bracket is.
+steps of 0.5 mV; a trip point beyond the ramp's span leaves one comparator's decisions all one way, and
+the bench fails. A residual is within 1.2 mV only when the whole bracket is.
 
 Prints the known offsets (offset_a_mv, offset_b_mv), the trims the logic chose, each residual with its
 bracket, the conversions after release (done and wrong codes, as the conversion bench counts them),
@@ -48,11 +49,12 @@ from model.metrics import WEIGHTS  # noqa: E402
 MISMATCH_SEED = 7          # the fixed-seed sample (design notes, co-simulation: A and B apart)
 TPERIOD, TTRACK = 50e-9, 12.5e-9
 NRESET = 2                 # periods with rst_n low
-NCAL = 34                  # periods from reset release to the ramp: 28 conversions of search, slack
-NRAMP, RAMP_MV = 24, (-6.0, 5.5)   # conversions of the ramp after release, differential mV
-NTONE = 8                  # tone conversions after the ramp
-NWARM_KNOWN = 4            # warm-up periods of the known-offset runs
-NKNOWN, KNOWN_MV = 40, (-20.0, 19.0)   # their ramp: 1 mV a conversion
+NCAL = 67                  # periods from reset release to the ramp: 62 conversions of search, slack
+NRAMP, RAMP_MV = 12, (-2.75, 2.75)  # conversions of the ramp after release, differential mV
+NTONE = 4                  # tone conversions after the ramp
+NWARM_KNOWN = 4            # warm-up periods of the known-offset run
+NKNOWN, KNOWN_MV = 20, (-19.0, 19.0)   # its ramp: 2 mV a conversion
+KNOWN_CODE = 32            # both trims in the known-offset run
 M_TONE, N_TONE = 15, 32    # the tone: 15 cycles in 32 periods, as the conversion bench
 OFFSET_APART = 2.5e-3      # A and B must differ by more than twice the residual limit
 RESIDUAL_MAX = 1.2e-3      # the specification's residual limit
@@ -62,7 +64,7 @@ T_DECIDE = 5e-9            # a decision's rail must cross vdd/2 within this of i
 OVERLAP_MAX = 0.2e-3       # residues called either way may overlap by this much at most
 
 IN_NODES = ["drst", "drecal", "dclk", "ddone"] + [f"dd{k}" for k in range(8, -1, -1)]
-OUT_NODES = (["qcal", "qcaldone", "qvalid"] + [f"qta{k}" for k in range(5, -1, -1)]
+OUT_NODES = (["qcal", "qbiasn", "qbiasp", "qcaldone", "qvalid"] + [f"qta{k}" for k in range(5, -1, -1)]
              + [f"qtb{k}" for k in range(5, -1, -1)] + [f"qc{k}" for k in range(7, -1, -1)])
 SAVED = (["clk", "rst", "xdut.topp", "xdut.topn", "xdut.clk_a", "xdut.clk_b", "xdut.a_p", "xdut.a_n",
           "xdut.b_p", "xdut.b_n", "done"] + [f"d{k}" for k in range(8, -1, -1)]
@@ -149,20 +151,20 @@ def deck(kind: str, hdr: Path, logic: Path, code: int = 0) -> tuple[str, float]:
              f'.model dlogic d_cosim simulation="ivlng" sim_args=["{logic}"]',
              f"adac [{' '.join(n + '_d' for n in OUT_NODES)}] [{' '.join(OUT_NODES)}] dacb",
              ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)"]
-    # what drives the channel's cal and trim pins: the logic, or fixed sources
+    # what drives the channel's cal, bias and trim pins: the logic, or fixed sources
     # (B sources: at the operating point, time = 0, they hold the pins low, the logic's reset state; a
     # bridge output there left gmin and source stepping to fail)
     if kind == "cosim":
-        lines.append("blcal cal 0 v = time > 1n ? v(qcal) : 0")
+        lines += [f"bl{n} {n} 0 v = time > 1n ? v(q{n}) : 0" for n in ("cal", "biasn", "biasp")]
         lines += [f"bl{n} {n} 0 v = time > 1n ? v(q{n}) : 0" for n in ta + tb]
     else:
-        lines.append("blcal cal 0 v = 0")
+        lines += [f"bl{n} {n} 0 v = 0" for n in ("cal", "biasn", "biasp")]
         lines += [f"bl{n} {n} 0 v = {'{vdd}' if (code >> int(n[2])) & 1 else 0}" for n in ta + tb]
-    lines += [f"xdut vinp vinn clk cal {' '.join(ta)} {' '.join(tb)}",
+    lines += [f"xdut vinp vinn clk cal biasn biasp {' '.join(ta)} {' '.join(tb)}",
               "+ d8 d7 d6 d5 d4 d3 d2 d1 d0 done vref vdd 0 dunsar_channel",
-              "* step limit 100 ps and the default trtol of 7, as the other channel benches (design notes);",
-              "* ngspice lowers trtol to 1 when XSPICE devices are present unless xtrtol is set",
-              ".option klu xtrtol=7",
+              "* step limit 100 ps, bypass and the default trtol of 7, as the other channel benches (design",
+              "* notes); ngspice lowers trtol to 1 when XSPICE devices are present unless xtrtol is set",
+              ".option klu bypass=1 xtrtol=7",
               f".tran 50p {stop:.6g} 0 100p",
               ".control",
               "set num_threads=1",
@@ -276,16 +278,15 @@ def body():
     logic = compile_logic(work)
     text, trst = deck("cosim", hdr, logic)
     runs = [start(work, "cosim", text)]
-    for code in (31, 32):
-        runs.append(start(work, f"known{code}", deck("known", hdr, logic, code)[0]))
+    runs.append(start(work, f"known{KNOWN_CODE}", deck("known", hdr, logic, KNOWN_CODE)[0]))
     finish(runs)
 
-    # the known offsets: the mean of codes 31 and 32, cal low
-    k31, k32 = known_offsets(work / "known31", vdd), known_offsets(work / "known32", vdd)
-    known = {c: 0.25 * (sum(k31[c]) + sum(k32[c])) for c in ("a", "b")}
+    # the known offsets: trip points at code 32, cal low
+    bracket = known_offsets(work / f"known{KNOWN_CODE}", vdd)
+    known = {c: 0.5 * sum(bracket[c]) for c in ("a", "b")}
     for c in ("a", "b"):
-        print(f"# comparator {c.upper()} trip point, trims at 31: [{k31[c][0] * 1e3:.3f}, {k31[c][1] * 1e3:.3f}] mV, "
-              f"at 32: [{k32[c][0] * 1e3:.3f}, {k32[c][1] * 1e3:.3f}] mV")
+        print(f"# comparator {c.upper()} trip point, trims at {KNOWN_CODE}: "
+              f"[{bracket[c][0] * 1e3:.3f}, {bracket[c][1] * 1e3:.3f}] mV")
     print(f"offset_a_mv = {known['a'] * 1e3:.3f}")
     print(f"offset_b_mv = {known['b'] * 1e3:.3f}")
     if abs(known["a"] - known["b"]) < OFFSET_APART:

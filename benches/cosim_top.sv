@@ -4,7 +4,7 @@
 // node of an XSPICE vector is the vector's most significant bit). Used by the cosim bench only.
 module dunsar_cosim_top (
     input  wire [12:0] in,   // {rst_n, recal, clk, done, d[8:0]}
-    output wire [22:0] out   // {cal, cal_done, code_valid, trim_a[5:0], trim_b[5:0], code[7:0]}
+    output wire [24:0] out   // {cal, biasn, biasp, cal_done, code_valid, trim_a[5:0], trim_b[5:0], code[7:0]}
 );
     dunsar_digital u_digital (
         .clk        (in[10]),
@@ -12,7 +12,9 @@ module dunsar_cosim_top (
         .recal      (in[11]),
         .d          (in[8:0]),
         .done       (in[9]),
-        .cal        (out[22]),
+        .cal        (out[24]),
+        .biasn      (out[23]),
+        .biasp      (out[22]),
         .cal_done   (out[21]),
         .code_valid (out[20]),
         .trim_a     (out[19:14]),

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""logic bench: dunsar_digital (calibration search and decoder) against the behavioural channel model.
-
-Compiles rtl/dunsar_digital.sv with tb/tb_dunsar_digital.sv and tb/dunsar_channel_model.sv in Icarus
-(iverilog -g2012) in the run folder ($SIGNOFF_DIR, else build/logic), runs it, keeps the whole
-log there (logic.log) and prints each miss, then, as the last lines, `failures = N` and
-`cal_time_us = X` (worst reset release to cal_done at the 50 ns clock). Exits non-zero when Icarus
-is missing, the compile or the run fails, or the summary lines are missing. A clocked RTL bench: no
-analog corner bears on it.
-"""
+"""Logic bench: dunsar_digital against a behavioural channel in Icarus."""
 import os
 import re
 import shutil
@@ -36,6 +28,7 @@ def main():
         print((comp.stdout + comp.stderr).strip(), file=sys.stderr)
     if comp.returncode != 0 or not os.path.isfile(image):
         fail(f"iverilog exited {comp.returncode}")
+    print(f"logic: simulating in {run_dir}", flush=True)
     sim = subprocess.run([vvp, "-n", image], capture_output=True, text=True, cwd=run_dir, timeout=1800)
     log = sim.stdout + sim.stderr
     with open(os.path.join(run_dir, "logic.log"), "w") as f:
@@ -49,7 +42,7 @@ def main():
         print(log[-3000:], file=sys.stderr)
         fail("summary lines `failures = N` and `cal_time_us = X` missing or repeated")
     for line in log.splitlines():
-        if line.startswith(("FAIL", "summary:")) or (line.startswith("case ") and "MISS" in line):
+        if line.startswith(("FAIL", "summary:", "listed:")) or (line.startswith("case ") and "MISS" in line):
             print(line)
     print(f"failures = {fails[0]}")
     print(f"cal_time_us = {times[0]}")

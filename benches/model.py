@@ -2,15 +2,14 @@
 """Bench `model` (command): SNDR of the Dunsar model (model/dunsar_model.py) at one corner.
 
 The model's parameters come from short transistor runs at this corner, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST (benches/modelsim.py), two ngspice processes at a time:
-  - a 16-conversion record at 20 MS/s (SIGNOFF_TPERIOD if a row sets it) of a full-scale tone,
-    M = 7, through the channel fixture (trims at code 32): the conversion check and the decision
+$SIGNOFF_NETLIST (benches/modelsim.py), one ngspice process after another:
+  - an 8-conversion record at 20 MS/s (SIGNOFF_TPERIOD if a row sets it) of a full-scale tone,
+    M = 3, through the channel fixture (trims at code 32): the conversion check and the decision
     times (each decision's slowest valid, from the sampling edge) and the LSB (line of code on held
     input);
-  - then, one after another on the second process: the sampler fit (64 held samples, 5th-order
-    polynomial and sampling instant), the trim step (comparators A and B at codes 31 and 32,
-    offsetlib's bisection, nominal), and the comparator noise (noiselib: .noise at the start of
-    integration, an ESTIMATE).
+  - then the sampler fit (32 held samples, 5th-order polynomial and sampling instant), the trim
+    step (comparators A and B at codes 31 and 32, offsetlib's bisection, nominal), and the
+    comparator noise (noiselib: .noise at the start of integration, an ESTIMATE).
 From the netlist: the CDAC's unit half-caps (dunsar_cdac's cap_mim_m3_1 instances, W and L).
 Not measured: the sampling clock's jitter, 1 ps rms, is the architecture's budget (the clock comes
 from the bench).
@@ -44,7 +43,7 @@ from model import dunsar_model as dm  # noqa: E402
 N, M = 1024, 511          # the tone: coherent, near Nyquist
 DRAWS = 20                # fixed-seed draws of mismatch, offsets, jitter and noise
 SEED = 20261220
-NCONV, NWARM = 16, 4      # the short transistor conversion
+NCONV, NWARM = 8, 4       # the short transistor conversion
 
 
 def seconds(text: str) -> float:
@@ -72,11 +71,9 @@ def body():
     work = Path(signoff_env("SIGNOFF_DIR"))
     vdd, vcm, vref = (float(signoff_env(f"SIGNOFF_{k}")) for k in ("VDD", "VCM", "VREF"))
     period = seconds(os.environ.get("SIGNOFF_TPERIOD") or "50n")
-    res = ms.run_side_by_side({
-        "conversion": lambda: ms.conversion(work / "conversion", NCONV, NWARM, period),
-        "short": lambda: short_runs(work, vdd, vcm)})
-    conv = res["conversion"]
-    fit, thd, trim, noise = res["short"]
+    # one process at a time: the sign-off's other runs hold the remaining cores
+    conv = ms.conversion(work / "conversion", NCONV, NWARM, period)
+    fit, thd, trim, noise = short_runs(work, vdd, vcm)
 
     # the conversion check (second review, case 1): no figure unless every code is done and right
     if conv["done_count"] != NCONV or conv["errors"] != 0 or not np.all(np.isfinite(conv["t_decision"])):

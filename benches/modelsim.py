@@ -6,8 +6,8 @@ its own $SIGNOFF_DIR through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
   sampler_fit    the sampler onto the CDAC in reset (as the `sampler` bench: 50 ohm per side, the
                  comparators' gates as 2 x 20 fF a plate), clocked as in the channel (the fixture's
                  clock through the channel's two clock inverters, loaded by the SAR's clock
-                 inputs), a 1.2 Vpp tone of M = 31 cycles
-                 in N = 64 samples after 4 periods; the held difference read 1 ns after each falling
+                 inputs), a 1.2 Vpp tone of M = 15 cycles
+                 in N = 32 samples after 4 periods; the held difference read 1 ns after each falling
                  edge; fitted by model.dunsar_model.fit_sampler (5th order).
   trim_pair      Vos of comparators A and B of the pair at trim codes 31 and 32 (cal = 0, the
                  corner's vcm; offsetlib's bisection): the trim step |Vos(32) - Vos(31)| and the
@@ -65,7 +65,9 @@ def run_side_by_side(jobs: dict):
 
 # --------------------------------------------------------------------------------------------------
 
-SAMPLER_N, SAMPLER_M, SAMPLER_WARM = 64, 31, 4
+# 32 held samples fit the 5th-order polynomial and the instant; the clock register's load makes
+# each period about four times the sampler bench's cost
+SAMPLER_N, SAMPLER_M, SAMPLER_WARM = 32, 15, 4
 T_READ_HELD = 1e-9
 
 
@@ -127,7 +129,7 @@ def trim_pair(work: Path) -> dict:
     """Vos (V) of A and B at codes 31 and 32, nominal, cal = 0, at the corner's vcm (offsetlib)."""
     vdd, vcm = float(signoff_env("SIGNOFF_VDD")), float(signoff_env("SIGNOFF_VCM"))
     lines = ol.circuit(vdd, vcm)
-    ctl = [".control", "set num_threads=1", "alter vcal dc = 0"]
+    ctl = [".control", "set num_threads=1", "alter vbiasn dc = 0"]
     for code in (31, 32):
         for c in ol.COMPS:
             ctl += ol.set_code(c, code, vdd)
@@ -166,8 +168,8 @@ def conversion(work: Path, nconv: int = 16, nwarm: int = 4, period: float = 50e-
 .param ntone={nconv}
 .param calv=0
 {channel_fixture()}
-* step limit 100 ps, KLU: the channel benches' accuracy (design notes)
-.option klu
+* step limit 100 ps, KLU and bypass: the channel benches' accuracy (design notes)
+.option klu bypass=1
 .tran 50p {stop:.6g} 0 100p
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """noise bench (command, cell dunsar_comppair): comparator A's input-referred noise, an ESTIMATE.
 
-Comparator A of the pair evaluates (clk_a high), B sits in reset, trim code 32 with cal = 0, inputs
+Comparator A of the pair evaluates (clk_a high), B sits in reset, trim code 32 with both half-step units out, inputs
 at vcm. The estimate linearises the StrongARM at the start of integration (benches/noiselib.py has
 the method in full):
 

@@ -49,20 +49,20 @@ class NoiseError(RuntimeError):
     pass
 
 
-def _dut(cell, vdd, code, cal, flat=False):
+def _dut(cell, vdd, code, biasn, flat=False):
     """Source and instance lines of one comparator evaluating on clka, and its internal node prefix
     (flat: the pair's extracted netlist, where comparator A's nets are named xca_NET)."""
     trims = [f"vt{i} t{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6)]
     tnames = " ".join(f"t{i}" for i in range(5, -1, -1))
-    lines = trims + [f"vcal cal 0 {vdd if cal else 0}"]
+    lines = trims + [f"vbiasn biasn 0 {vdd if biasn else 0}", "vbiasp biasp 0 0"]
     if cell == "dunsar_comppair":
         # B sits in reset (clk_b low) with A's trim code; its input gates load inp and inn
         lines += ["vclkb clkb 0 0",
-                  f"xdut inp inn clka clkb cal {tnames} {tnames} ap an bp bn rdya rdyb vdd 0 dunsar_comppair"]
+                  f"xdut inp inn clka clkb biasn biasp biasn biasp {tnames} {tnames} ap an bp bn rdya rdyb vdd 0 dunsar_comppair"]
         return lines, "xdut.xca_" if flat else "xdut.xca."
     if cell == "dunsar_comp":
         # the pair's ready gate and a bit cell input, about 4 fF per output (as in offsetlib)
-        lines += [f"xdut inp inn clka cal ap an {tnames} vdd 0 dunsar_comp", "clp ap 0 4f", "cln an 0 4f"]
+        lines += [f"xdut inp inn clka biasn biasp ap an {tnames} vdd 0 dunsar_comp", "clp ap 0 4f", "cln an 0 4f"]
         return lines, "xdut."
     raise NoiseError(f"noiselib: no fixture for cell {cell}")
 
@@ -103,18 +103,18 @@ def _value(text, key, name):
         raise NoiseError(f"{name}: {key} = {m.group(1)} is not a number") from err
 
 
-def estimate_uv(work, vdd, vcm, header, netlist, cell="dunsar_comppair", code=32, cal=0, tag="noise"):
+def estimate_uv(work, vdd, vcm, header, netlist, cell="dunsar_comppair", code=32, biasn=0, tag="noise"):
     """Input-referred noise estimate of one comparator at the corner and sample of header/netlist.
 
-    work: folder for the decks and logs; vdd, vcm in V; code, cal: trim code and cal level
-    (default: code 32 with cal = 0, the middle of the trim, in conversion). Returns a dict:
+    work: folder for the decks and logs; vdd, vcm in V; code, biasn: trim code and biasn level
+    (default: code 32 with biasn = 0, the middle of the trim, in conversion). Returns a dict:
     noise_uv (rms, uV), t_int_ns, f_hi_hz = 1/(2 T_int), white_nv (input density at f_hi, nV/rtHz),
     flicker_nv_1mhz (at 1 MHz). Decks and logs: {tag}_tint.sp/.log and {tag}_noise.sp/.log.
     """
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     text = _with_includes(netlist)
     flat = re.search(r"^\s*\.subckt\s+dunsar_comppair\s", text, re.M | re.I) is not None and "xca_xp" in text
-    dut, pre = _dut(cell, vdd, code, cal, flat)
+    dut, pre = _dut(cell, vdd, code, biasn, flat)
     common = [f".include {header}", f".include {netlist}", ".option num_threads=1", ".options sparse",
               f"vdd vdd 0 {vdd}", f"vcm cm 0 {vcm}",
               "ep inp cm d 0 0.5", "en inn cm d 0 -0.5"] + dut

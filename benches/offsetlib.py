@@ -38,7 +38,9 @@ BISECT_STEPS = 16
 WINDOW = (-4e-3, 6e-3)            # bisection window around the previous code's Vos
 WINDOW_STEPS = 10
 EDGE = 25e-6                      # a Vos within 25 uV of a bound was not bracketed
-T_MAX = "20p"                     # transient step cap (5 ps gives the same decisions, 2.3x slower)
+# Transient step cap. Against 5 ps, a trip point moved by up to 78 uV at 20 ps and 41 uV at 40 ps (four
+# bisections at ff_cold, design notes), so 40 ps is kept for its run time.
+T_MAX = "40p"
 LOAD = "4f"                       # a bit cell's input on each comparator output
 
 
@@ -89,7 +91,8 @@ def circuit(vdd, vcm, noise_pwl=None):
         ".option num_threads=1",
         f"vdd vdd 0 {vdd}",
         f"vcm cm 0 {vcm}",
-        "vcal cal 0 0",
+        "vbiasn biasn 0 0",
+        "vbiasp biasp 0 0",
     ]
     for c in COMPS:
         lines.append(f"vclk{c} clk{c} 0 pulse(0 {vdd} {T_EDGE[c]:g} 50p 50p {T_HIGH:g} {T_SLOT:g})")
@@ -107,23 +110,45 @@ def circuit(vdd, vcm, noise_pwl=None):
         f"bvd d 0 v = v(da)*(1 - v(sel)) + v(db)*v(sel) + {noise}",
         "ep inp cm d 0 0.5",
         "en inn cm d 0 -0.5",
-        f"xp inp inn clka clkb cal {ta} {tb} opa ona opb onb rdya rdyb vdd 0 dunsar_comppair",
+        f"xp inp inn clka clkb biasn biasp biasn biasp {ta} {tb} opa ona opb onb rdya rdyb vdd 0 dunsar_comppair",
     ]
     for c in COMPS:
         lines += [f"clp{c} op{c} 0 {LOAD}", f"cln{c} on{c} 0 {LOAD}"]
     return lines
 
 
-def noise_pwl(sigma, slots, rng):
-    """PWL text of one vote run's noise: a Gaussian value of rms sigma for each decision, A's value in
-    the first half of each slot and B's in the second, with 50 ps steps between them."""
+def noise_values(sigma, slots, rng):
+    """One vote run's noise: a Gaussian value of rms sigma for each decision, [slot][A, B]."""
+    return [tuple(rng.normal(0.0, sigma, 2)) for _ in range(slots)]
+
+
+def noise_pwl(values):
+    """PWL text of noise_values: A's value in the first half of each slot and B's in the second, with
+    50 ps steps between them."""
     pts = []
-    for k in range(slots):
-        for half, value in enumerate(rng.normal(0.0, sigma, 2)):
+    for k, pair in enumerate(values):
+        for half, value in enumerate(pair):
             t0 = k * T_SLOT + half * T_SEL
             pts += [f"{t0 + (50e-12 if k or half else 0):.6e} {value:.4e}",
                     f"{t0 + T_SEL:.6e} {value:.4e}"]
     return " ".join(pts)
+
+
+def split_votes(counts):
+    """The two parts of a trial's votes: the first part holds a majority of every comparator's count,
+    so that a comparator whose first votes already reach it is decided; the rest is simulated only
+    when one is not. Returns (first, rest), each {comp: votes}."""
+    reach = max(n // 2 + 1 for n in counts.values())
+    first = {c: min(n, reach) for c, n in counts.items()}
+    return first, {c: counts[c] - first[c] for c in counts}
+
+
+def noise_parts(values, counts):
+    """The noise of the two parts (split_votes) from one trial's noise_values: the rest's run starts
+    with its own discarded decision, then takes the values of the votes it simulates."""
+    first, rest = split_votes(counts)
+    reach = max(first.values())
+    return values[:DISCARD + reach], values[:DISCARD] + values[DISCARD + reach:]
 
 
 def set_code(comp, code, vdd):
@@ -146,7 +171,7 @@ def decide():
 
 
 def bisect(tag, near_previous=False, window=WINDOW, steps=WINDOW_STEPS):
-    """Control lines: Vos of A and B at the present trims, cal, vcm and temperature, kept in pv{comp};
+    """Control lines: Vos of A and B at the present trims, half-step units, vcm and temperature, kept in pv{comp};
     echoes 'VOS tag comp lo hi bound_lo bound_hi'. near_previous: search `window` around the last Vos
     in `steps` halvings, else [-VD_MAX, VD_MAX] in BISECT_STEPS."""
     out = []
@@ -169,13 +194,15 @@ def bisect(tag, near_previous=False, window=WINDOW, steps=WINDOW_STEPS):
     return out
 
 
-def votes(tag, counts, vdd):
+def votes(tag, counts, vdd, add=False):
     """Control lines: clock the pair DISCARD + max(counts) slots at the present trial codes (inputs at
-    vd = 0 plus the noise switched in); echoes 'VOTES tag comp n_p n_n'."""
+    vd = 0 plus the noise switched in); echoes 'VOTES tag comp n_p n_n'. add: count on from the
+    last run's vp and vn."""
     slots = DISCARD + max(counts.values())
     out = [f"tran {T_MAX} {slots * T_SLOT + 0.1e-9:g} 0 {T_MAX}"]
-    for c in COMPS:
-        out += [f"let vp{c} = 0", f"let vn{c} = 0"]
+    if not add:
+        for c in COMPS:
+            out += [f"let vp{c} = 0", f"let vn{c} = 0"]
     for k in range(DISCARD, slots):
         for c in COMPS:
             if k >= DISCARD + counts[c]:
@@ -191,6 +218,23 @@ def votes(tag, counts, vdd):
     return out
 
 
+def majority_votes(tag, counts, vdd, gate):
+    """Control lines: a trial's votes in the two parts of split_votes, the first with the noise source
+    v{gate} switched in, the rest (with v{gate}r) only while a comparator has no majority of its count.
+    Where the first part decides, the majority is that of one run of all the votes, in about half
+    the simulated time; the rest's run starts from the operating point and discards one more
+    decision."""
+    first, rest = split_votes(counts)
+    out = [f"alter {gate} dc = 1"] + votes(tag, first, vdd) + [f"alter {gate} dc = 0"]
+    if max(rest.values()) == 0:
+        return out
+    open_ = " or ".join(f"((vp{c} lt {n // 2 + 1}) and (vn{c} lt {n // 2 + 1}))" for c, n in counts.items())
+    out += [f"if {open_}", "  destroy all", f"  alter {gate}r dc = 1"]
+    out += ["  " + line for line in votes(f"{tag}_rest", rest, vdd, add=True)]
+    out += [f"  alter {gate}r dc = 0", "end"]
+    return out
+
+
 def run(deck_lines, name):
     """Write the deck in $SIGNOFF_DIR, run ngspice once, return its output; exit non-zero on failure."""
     work = env("SIGNOFF_DIR")
@@ -203,7 +247,7 @@ def run(deck_lines, name):
     text = open(log).read()
     if r.returncode != 0:
         sys.exit(f"{name}: ngspice exited {r.returncode}, see {log}")
-    for bad in ("Error", "error:", "singular", "Timestep too small", "aborted"):
+    for bad in ("Error", "error:", "singular", "Timestep too small", "aborted", "checkvalid", "no such variable"):
         if bad in text:
             sys.exit(f"{name}: ngspice reported '{bad}', see {log}")
     return text
@@ -227,3 +271,105 @@ def parse_vos(text, tags):
 def rng_for_sample():
     """The vote noise's generator: a fixed seed for each mismatch sample (SIGNOFF_SEED)."""
     return np.random.default_rng([20261220, int(os.environ.get("SIGNOFF_SEED", "0") or 0)])
+
+
+# half-step units of both comparators: biasn lowers the trip point by half a step, biasp raises it
+BIASN, BIASP = "vbiasn", "vbiasp"
+# dunsar_digital's counts: five decisions a calibration conversion (A 3 votes, B 2), six conversions a
+# bit and ten on the last two, the last vote of each dropped; five conversions a rounding phase
+SEARCH_VOTES = {bit: ({"a": 29, "b": 19} if bit < 2 else {"a": 17, "b": 11}) for bit in range(6)}
+FINAL_VOTES = {"a": 15, "b": 10}  # each phase of the last decision
+# Without noise every vote of a trial is the same decision, so a noise-free search takes one vote a
+# comparator a trial; its last decision then keeps c on a tie, as the logic does.
+ONE_VOTE = {"a": 1, "b": 1}
+
+
+def code_lines(comp, var, vdd):
+    """Control lines: one comparator's trims from the control vector `var` (a code 0 to 63)."""
+    out = []
+    for i in range(6):
+        out += [f"let tb = floor({var} / {2 ** i}) - 2 * floor({var} / {2 ** (i + 1)})",
+                f"let tv = tb * {vdd}",
+                f"alter vt{comp}{i} dc = $&tv"]
+    return out
+
+
+def search(vdd, noise=False):
+    """Control lines: the calibration search of A and B in parallel, as dunsar_digital runs it.
+
+    Six bits, MSB first, with biasn on: set the trial bit, discard one decision, take the votes and
+    keep the bit on a majority of outp. Then the last decision compares the two codes around zero:
+    code c + 1 with biasn and code c with biasp, the ones of both pooled; c + 1 is taken when they
+    are more than the zeros (design review D4). Leaves code{comp} and echoes 'CODE comp c final'.
+    noise: switch in the noise sources named b5 ... b0 (and b5r ... b0r for the rest of a bit's votes,
+    majority_votes), fu and fl (circuit's noise_pwl) per trial, and take the logic's vote counts;
+    without noise, one vote a trial. The last decision pools its two phases, so each phase runs all
+    its votes.
+    """
+    search_votes = SEARCH_VOTES if noise else {bit: ONE_VOTE for bit in range(6)}
+    final_votes = FINAL_VOTES if noise else ONE_VOTE
+    # the counts live in the const plot: a vector first made after a tran belongs to that tran's plot
+    # and goes with the next destroy all, and an 'if' on a lost vector is taken as false
+    ctl = ["destroy all"] + [f"let {count}{c} = 0" for c in COMPS for count in ("vp", "vn", "fp", "fn")]
+    ctl += [f"alter {BIASN} dc = {vdd}", f"alter {BIASP} dc = 0"]
+    for c in COMPS:
+        ctl += set_code(c, 0, vdd) + [f"let code{c} = 0"]
+    for bit in range(5, -1, -1):
+        for c in COMPS:
+            ctl.append(f"alter vt{c}{bit} dc = {vdd}")
+        if noise:
+            ctl += majority_votes(f"bit{bit}", search_votes[bit], vdd, f"vgb{bit}")
+        else:
+            ctl += votes(f"bit{bit}", search_votes[bit], vdd)
+        for c in COMPS:
+            ctl += [f"if vp{c} gt vn{c}",
+                    f"  let code{c} = code{c} + {2 ** bit}",
+                    "else",
+                    f"  alter vt{c}{bit} dc = 0",
+                    "end"]
+        ctl.append("destroy all")
+    for c in COMPS:
+        ctl.append(f"echo CODE {c} $&code{c} search")
+
+    # upper phase: code c + 1 (63 stays), biasn on
+    for c in COMPS:
+        ctl += [f"let up{c} = code{c} + 1", f"if up{c} gt 63", f"  let up{c} = 63", "end"]
+        ctl += code_lines(c, f"up{c}", vdd)
+    if noise:
+        ctl.append("alter vgfu dc = 1")
+    ctl += votes("final_up", final_votes, vdd)
+    if noise:
+        ctl.append("alter vgfu dc = 0")
+    for c in COMPS:
+        ctl += [f"let fp{c} = vp{c}", f"let fn{c} = vn{c}"]
+    ctl.append("destroy all")
+
+    # lower phase: code c, biasp on
+    ctl += [f"alter {BIASN} dc = 0", f"alter {BIASP} dc = {vdd}"]
+    for c in COMPS:
+        ctl += code_lines(c, f"code{c}", vdd)
+    if noise:
+        ctl.append("alter vgfl dc = 1")
+    ctl += votes("final_low", final_votes, vdd)
+    if noise:
+        ctl.append("alter vgfl dc = 0")
+    for c in COMPS:
+        ctl += [f"if (fp{c} + vp{c}) gt (fn{c} + vn{c})",
+                f"  if code{c} lt 63",
+                f"    let code{c} = code{c} + 1",
+                "  end",
+                "end"]
+        ctl += code_lines(c, f"code{c}", vdd)
+        ctl.append(f"echo CODE {c} $&code{c} final")
+    ctl += ["destroy all", f"alter {BIASP} dc = 0"]
+    return ctl
+
+
+def parse_codes(text):
+    """{comp: (code after the six bits, final code)} from the CODE lines; exits if one is missing."""
+    found = {}
+    for m in re.finditer(r"^CODE ([ab]) (\S+) (search|final)\s*$", text, re.M):
+        found[(m.group(1), m.group(3))] = int(round(float(m.group(2))))
+    if len(found) != 2 * len(COMPS):
+        sys.exit("search codes not parsed")
+    return {c: (found[(c, "search")], found[(c, "final")]) for c in COMPS}

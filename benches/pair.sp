@@ -1,52 +1,64 @@
-* pair bench: dunsar_comppair at 0.1 mV from each comparator's own trip point, A and B clocked in turn at
-* the channel's rate
-* Both comparators see inp/inn = vcm +- vd/2. clk_a and clk_b are high in turn, 2.4 ns each, 5 ns period
-* (A evaluates while B resets). Trims at code 32 (100000) with cal = 1: 32 units on each integration
-* node; the drawn pair's own offset (A and B trip at about +1.3 to +1.7 mV, a layout imbalance of about
-* 0.9 fF) is left in, and vd is set from each comparator's trip point, so that 0.1 mV is what its latch
-* sees (the architecture's clock-to-ready budget at the smallest residue). A select signal gives vd =
-* trip_a + din while A decides and trip_b + din while B decides; it switches 2.4 ns after each clock edge,
-* when the deciding comparator has latched and the other is still in reset.
-* The control section first finds the trip points at this corner: a bisection of A and B at once, in
-* transients of three slots (same clocking and step as the measurement), the third slot's decisions read;
-* twelve transients on [-8 mV, +8 mV]: 3.9 uV. The third slot, not the first: the first decision after
-* the operating point (clock low for ever) trips about 0.09 mV higher than the clocked ones at tt.
-* Then one transient of 7 slots for the measurement; the first slot starts the clocking and only slots
-* 2 to 7 are measured (six decisions each).
-* Prints trip_a_mv, trip_b_mv; t_ready_ns: the slowest clock edge (vdd/2) to rdy_a or rdy_b rising
-* through vdd/2 (budget 1.2 ns, the architecture's clock to ready); wrong_decisions: measured decisions
-* that went to outn (read 2.4 ns after each edge). A trip point not bracketed by the search, or a wrong
-* decision, means the input is not 0.1 mV above the trip point: the deck then prints no t_ready_ns.
+* Dunsar comparator pair: clock to ready
 .option num_threads=1
 .param tper=5n thigh=2.4n din=100u
+
+* supply, common mode and the differential input: vd = vda while A decides, vdb while B decides (sel
+* switches 2.4 ns after each clock edge, when the deciding comparator has latched and the other is in
+* reset); in the long mode (vlong = 1) A's input is applied throughout
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
-* vd while A (vda) and while B (vdb) decides; the control section sets them to trip + din
 vda da 0 {din}
 vdb db 0 {din}
+vlong long 0 0
 vsel sel 0 pulse(0 1 {0.5n + thigh} 50p 50p {tper/2 - 50p} {tper})
-bvd vd 0 v = v(da)*(1 - v(sel)) + v(db)*v(sel)
+bvd vd 0 v = v(da)*(1 - v(sel)*(1 - v(long))) + v(db)*v(sel)*(1 - v(long))
 ep inp cm vd 0 0.5
 en inn cm vd 0 -0.5
-vclka clk_a 0 pulse(0 {vdd} 0.5n 50p 50p {thigh} {tper})
+
+* clocks: A and B high in turn, 2.4 ns each in 5 ns; in the long mode A's third slot stays high to the
+* end of the transient, so that a decision within 1 uV of the trip point has time to finish
+vcka cka 0 pulse(0 1 0.5n 50p 50p {thigh} {tper})
+vckl ckl 0 pwl(0 0 0.5n 0 0.55n 1 2.95n 1 3n 0 5.5n 0 5.55n 1 7.95n 1 8n 0 10.5n 0 10.55n 1)
+bclka clk_a 0 v = {vdd}*(v(cka)*(1 - v(long)) + v(ckl)*v(long))
 vclkb clk_b 0 pulse(0 {vdd} 3.0n 50p 50p {thigh} {tper})
-vcal cal 0 {vdd}
+
+* conversion: both half-step units out; trims at code 32
+vbiasn biasn 0 0
+vbiasp biasp 0 0
 vt5 t5 0 {vdd}
 vt0 t0 0 0
-x1 inp inn clk_a clk_b cal t5 t0 t0 t0 t0 t0 t5 t0 t0 t0 t0 t0 a_p a_n b_p b_n rdy_a rdy_b vdd 0 dunsar_comppair
-* loads: a bit-cell input on each rail, the sequencer's input on each ready
-cap a_p 0 2f
-can a_n 0 2f
-cbp b_p 0 2f
-cbn b_n 0 2f
-cra rdy_a 0 5f
-crb rdy_b 0 5f
+x1 inp inn clk_a clk_b biasn biasp biasn biasp t5 t0 t0 t0 t0 t0 t5 t0 t0 t0 t0 t0 a_p a_n b_p b_n rdy_a rdy_b
++ vdd 0 dunsar_comppair
+
+* Loads as dunsar_sar connects them. The rails drive the bit cells of A's decisions 1, 3, 5, 7, 9 and B's
+* 2, 4, 6, 8, in the state of a conversion's middle decision: two cells of each already decided (armed,
+* holding the first decision of the transient), one taking every decision (armed, cleared while the
+* other comparator evaluates), the rest not yet armed. Decision 9's cell has its cal input high, as in
+* the SAR. Each ready drives one delay unit and one NAND2 of the SAR's ready path (the NAND's other
+* input high, as in conversion).
+vzero zero 0 0
+xla1 a_p a_n vdd zero zero la1p la1n la1d la1v la1w vdd 0 dunsar_bitcell
+xla3 a_p a_n vdd zero zero la3p la3n la3d la3v la3w vdd 0 dunsar_bitcell
+xla5 a_p a_n vdd clk_b zero la5p la5n la5d la5v la5w vdd 0 dunsar_bitcell
+xla7 a_p a_n zero zero zero la7p la7n la7d la7v la7w vdd 0 dunsar_bitcell
+xla9 a_p a_n zero zero vdd la9p la9n la9d la9v la9w vdd 0 dunsar_bitcell
+xlb2 b_p b_n vdd zero zero lb2p lb2n lb2d lb2v lb2w vdd 0 dunsar_bitcell
+xlb4 b_p b_n vdd zero zero lb4p lb4n lb4d lb4v lb4w vdd 0 dunsar_bitcell
+xlb6 b_p b_n vdd clk_a zero lb6p lb6n lb6d lb6v lb6w vdd 0 dunsar_bitcell
+xlb8 b_p b_n zero zero zero lb8p lb8n lb8d lb8v lb8w vdd 0 dunsar_bitcell
+xra1 rdy_a ra1 vdd 0 dunsar_delay
+xra5 rdy_a vdd ra5 vdd 0 dunsar_nand2
+xrb1 rdy_b rb1 vdd 0 dunsar_delay
+xrb5 rdy_b vdd rb5 vdd 0 dunsar_nand2
+
 .tran 5p 35.5n
 .save v(vdd) v(clk_a) v(clk_b) v(rdy_a) v(rdy_b) v(a_p) v(a_n) v(b_p) v(b_n)
 .control
 set num_threads=1
-* trip points of A (sa_*) and B (sb_*): the decision is outp when v(outp) > v(outn) 2.4 ns after the
-* third slot's edge (monotone in the input)
+
+* Trip points of A and B: a bisection of both at once on [-8 mV, +8 mV], twelve transients of three
+* slots (3.9 uV), the third slot's decisions read 2.4 ns after its edge. The third slot, not the first:
+* the first decision after the operating point trips about 0.09 mV higher than the clocked ones.
 let sa_lo = -8m
 let sa_hi = 8m
 let sb_lo = -8m
@@ -76,19 +88,19 @@ repeat 12
 end
 let trip_a = (sa_lo + sa_hi) / 2
 let trip_b = (sb_lo + sb_hi) / 2
-* bracketed: the trip lies inside the first interval, away from its ends
 let s_oka = (trip_a gt (s_edge - 8m)) and (trip_a lt (8m - s_edge))
 let s_ok = s_oka and (trip_b gt (s_edge - 8m)) and (trip_b lt (8m - s_edge))
 let trip_a_mv = trip_a * 1e3
 let trip_b_mv = trip_b * 1e3
 print trip_a_mv
 print trip_b_mv
-* the measurement: vd = trip + din
+
+* Clock to ready at trip + 0.1 mV: seven slots, the first unmeasured, six decisions of each comparator
 let s_v = trip_a + 100u
 alter vda dc = $&s_v
 let s_v = trip_b + 100u
 alter vdb dc = $&s_v
-run
+tran 5p 35.5n
 let vh = v(vdd)[0] / 2
 let tr = 0
 let wrong = 0
@@ -120,6 +132,43 @@ if s_ok and (wrong eq 0)
   print t_ready_ns
 else
   echo pair: not 0.1 mV above the trip points (bracketed $&s_ok, wrong $&wrong): no t_ready_ns figure
+end
+destroy all
+
+* Clock to ready at trip + 1 uV, comparator A: in the long mode A's trip point is searched again on
+* trip_a +- 5 uV (six transients, 0.16 uV), then one transient at that trip + 1 uV gives the time of the
+* third slot's decision, which may run past the normal 2.4 ns.
+alter vlong dc = 1
+let sl_lo = trip_a - 5u
+let sl_hi = trip_a + 5u
+repeat 6
+  let sl_m = (sl_lo + sl_hi) / 2
+  alter vda dc = $&sl_m
+  tran 5p 14.5n
+  meas tran pa find v(a_p) at=14.45n
+  meas tran na find v(a_n) at=14.45n
+  if pa gt na
+    let sl_hi = sl_m
+  else
+    let sl_lo = sl_m
+  end
+  destroy all
+end
+let trip_l = (sl_lo + sl_hi) / 2
+let s_okl = s_ok and (trip_l gt (trip_a - 4.8u)) and (trip_l lt (trip_a + 4.8u))
+let s_v = trip_l + 1u
+alter vda dc = $&s_v
+tran 5p 14.5n
+let vh = v(vdd)[0] / 2
+meas tran pa find v(a_p) at=14.45n
+meas tran na find v(a_n) at=14.45n
+meas tran ma max v(rdy_a) from=10.45n to=14.5n
+if s_okl and (pa gt na) and (ma gt vh)
+  meas tran tl trig v(clk_a) val=$&vh rise=3 targ v(rdy_a) val=$&vh rise=1 td=10.45n
+  let t_ready_1uv_ns = tl * 1e9
+  print t_ready_1uv_ns
+else
+  echo pair: A not decided 1 uV above its trip point within 4 ns (bracketed $&s_okl): no t_ready_1uv_ns figure
 end
 .endc
 .end

@@ -8,6 +8,9 @@ Prints
   stress_v  largest |Vgs|, |Vgd|, |Vds| of any MOS device of the sampler over the run
             (gate-to-bulk is not a pair counted here: only the main switch's, with its channel on,
             may exceed vdd, as the architecture says).
+and, as `#` lines, where the stress comes from: the largest pairs after the supply ramp and during
+it, each with the nets at its two ends and how far they stand past a rail; the largest pair across a
+boosted net (gt, xt, q1, q2: the bootstrap itself); the nets that cross a rail after the ramp.
 The device terminals come from the cell netlists build/cells/dunsar_sampler.spice and
 build/cells/dunsar_bootsw.spice, so the check follows the schematics. Exits non-zero when a file is
 missing, a net was not saved or a value can't be parsed.
@@ -101,6 +104,114 @@ def devices(cells, cell, prefix, netmap):
     return out
 
 
+def inverter_outputs(cells):
+    """Nets driven by a PMOS from vdd and an NMOS on the same gate, in any cell."""
+    out = set()
+    for _, insts in cells.values():
+        pull_up = {(nets[0], nets[1]) for _, nets, model in insts if "pfet" in model and nets[2] == "vdd"}
+        for _, nets, model in insts:
+            if "nfet" in model and (nets[0], nets[1]) in pull_up:
+                out.add(nets[0])
+    return out
+
+
+def breakdown(devs, vec, t, cells):
+    """Comment lines: which device pairs set the stress, and which nets push them past the supply."""
+    vdd = vec("v(vdd)")
+    supply = float(vdd.max())
+    settled = vdd >= 0.999 * supply
+    ramp = ~settled
+    def short(net):
+        return "vss" if net == "0" else net.replace(f"{DUT}.", "").replace("v(", "").replace(")", "")
+
+    def local(net):
+        return short(net).split(".")[-1]
+
+    inverters = inverter_outputs(cells)
+
+    # nets boosted above the supply by design
+    nets = sorted({n for _, d, g, s in devs for n in (d, g, s)})
+    boosted = {n for n in nets if n != "0" and vec(n)[settled].max() > supply + 0.2}
+
+    # the worst instant of every pair, after the ramp and during it
+    rows = {"after": [], "ramp": []}
+    for name, d, g, s in devs:
+        ends = {"d": d, "g": g, "s": s}
+        for pair, a, b in (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s")):
+            v = vec(ends[a]) - vec(ends[b])
+            for phase, mask in (("after", settled), ("ramp", ramp)):
+                if not mask.any():
+                    continue
+                i = int(np.flatnonzero(mask)[np.argmax(np.abs(v[mask]))])
+                high, low = (ends[a], ends[b]) if v[i] >= 0 else (ends[b], ends[a])
+                rows[phase].append((abs(float(v[i])), i, short(name), pair, high, low))
+
+    def is_boost(row):
+        volts, i, name, pair, high, low = row
+        return high in boosted and float(vec(high)[i]) > float(vdd[i]) + 0.2
+
+    def describe(row):
+        volts, i, name, pair, high, low = row
+        vh, vl = float(vec(high)[i]), float(vec(low)[i])
+        when = f"{(t[i] % TPERIOD) * 1e9:5.2f} ns (t {t[i] * 1e9:.0f} ns)"
+        head = f"{name:12s} v{pair} {volts:.4f} V at {when}"
+        if is_boost(row):
+            return f"{head}: bootstrap, {local(high)} {vh:.3f} V against {local(low)} {vl:.3f} V"
+        parts = []
+        if vh > float(vdd[i]) + 5e-4:
+            kind = " (inverter output)" if local(high) in inverters else ""
+            parts.append(f"{local(high)} {1e3 * (vh - float(vdd[i])):.0f} mV above vdd{kind}")
+        if vl < -5e-4:
+            kind = " (inverter output)" if local(low) in inverters else ""
+            parts.append(f"{local(low)} {-1e3 * vl:.0f} mV below vss{kind}")
+        return f"{head}: " + (", ".join(parts) if parts else f"{local(high)} against {local(low)}")
+
+    # one line for each pair of nets (and, with by_device, each device), P and N sides merged
+    def largest(candidates, count, by_device=False):
+        seen, picked = set(), []
+        for row in sorted(candidates, key=lambda r: -r[0]):
+            keys = {frozenset((local(row[4]), local(row[5])))}
+            if by_device:
+                keys.add(row[2].split(".")[-1])
+            if not keys & seen:
+                seen |= keys
+                picked.append(row)
+            if len(picked) == count:
+                break
+        return picked
+
+    lines = [f"stress by device pair, supply {supply:.2f} V, times from the rising clk"]
+    lines += ["after the supply ramp:"] + ["  " + describe(r) for r in largest(rows["after"], 6)]
+    if rows["ramp"]:
+        lines += ["during the supply ramp:"] + ["  " + describe(r) for r in largest(rows["ramp"], 2)]
+
+    # the bootstrap itself: a boosted net at its high level on one side
+    boot = largest([r for r in rows["after"] if is_boost(r)], 5, by_device=True)
+    if boot:
+        lines += ["across a boosted net:"] + ["  " + describe(r) for r in boot]
+
+    # nets past a rail after the ramp
+    past = []
+    for n in nets:
+        if n == "0" or n in boosted:
+            continue
+        v = vec(n)[settled]
+        over, under = float(np.max(v - vdd[settled])), float(-np.min(v))
+        if over > 5e-4:
+            past.append((over, f"{local(n)} +{1e3 * over:.0f}"))
+        if under > 5e-4:
+            past.append((under, f"{local(n)} -{1e3 * under:.0f}"))
+    seen, words = set(), []
+    for _, word in sorted(past, reverse=True):
+        key = (word.split()[0], word.split()[1][0])
+        if key not in seen:
+            seen.add(key)
+            words.append(word)
+    if words:
+        lines.append("nets past a rail after the ramp, mV: " + ", ".join(words))
+    return lines
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     w = read_wrdata(os.path.join(run, "sampler_nodes.txt"))
@@ -149,6 +260,8 @@ def main():
     print(f"* largest stress at {worst[1]}", file=sys.stderr)
     print(f"thd_dbc = {thd:.2f}")
     print(f"stress_v = {worst[0]:.4f}")
+    for line in breakdown(devs, vec, t, cells):
+        print(f"# {line}")
 
 
 if __name__ == "__main__":

@@ -63,8 +63,9 @@ def deck(segment: int) -> str:
 .param calv=0
 {channel_fixture()}
 .param phase={phase:.6f}
-* step limit 100 ps: the comparators' latches regenerate within a few steps (design notes)
-.option klu
+* step limit 100 ps: the comparators' latches regenerate within a few steps; bypass as the
+* conversion bench (design notes)
+.option klu bypass=1
 .tran 50p {stop:.6g} 0 100p
 .control
 set num_threads=1

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {dunsar_bootsw: bootstrapped NMOS switch, in -> out closed while en = 1 (sampler, and `short`).} -400 -700 0 0 0.3 0.3 {}
-T {Track: cb (bottom yb at in, top xt at in + ~0.85 vdd) drives gt; hold: cb recharged to vdd by mchg, gt pulled to vss.} -400 -670 0 0 0.25 0.25 {}
-T {Aim: every Vgs, Vgd, Vds within vdd (met at tt and ss; at ff edges overshoot, see the design notes, bootstrap switch): gt - in ~ 0.85 vdd; mdis (gate at vdd), enb2 and the pump keep the rest apart.} -400 -645 0 0 0.25 0.25 {}
+T {Track: cb (bottom yb at in, top xt at in + ~0.9 vdd) drives gt; hold: cb recharged to vdd by mchg, gt pulled to vss.} -400 -670 0 0 0.25 0.25 {}
+T {Turn-on: md precharges gt through mdis and min takes yb to the input; only then do mny let go and pg fall, so mpx joins cb to gt without pulling yb below vss (design notes, device_stress).} -400 -645 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -600 -560 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -600 -520 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -600 -480 0 0 {name=p3 lab=en}
@@ -64,6 +64,12 @@ C {devices/lab_pin.sym} -380 470 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -420 500 0 0 {name=l34 lab=q1}
 C {devices/lab_pin.sym} -380 530 0 0 {name=l35 lab=q2}
 C {devices/lab_pin.sym} -380 500 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=MQC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 570 0 0 {name=l87 lab=vdd}
+C {devices/lab_pin.sym} -420 600 0 0 {name=l88 lab=vdd}
+C {devices/lab_pin.sym} -380 630 0 0 {name=l89 lab=q1}
+C {devices/lab_pin.sym} -380 600 0 0 {name=l90 lab=vss}
+T {diode from vdd: holds q1 within a Vt of vdd while the pump is still charging at power-up (without it q2 - q1 reached 2.01 V at the first full-supply edge, ff_hot); off once q1 is pumped} -340 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MCHG L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l38 lab=q1}
@@ -73,13 +79,13 @@ T {charges xt to vdd in hold (gate at ~1.75 vdd); W 2: tau ~ 0.2 ns on cb} 60 -4
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CB W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -280 0 0 {name=l41 lab=xt}
 C {devices/lab_pin.sym} 0 -220 0 0 {name=l42 lab=yb}
-T {14x14 um (~400 fF): about 7x the gate load on gt (msw ~40 fF + min, mpx, mnpg), boost ~0.87} 40 -270 0 0 0.2 0.2 {}
+T {14x14 um (~400 fF): about 7x the gate load on gt (msw ~40 fF + min, mpx, mnpg); gt starts from md, so boost ~0.93} 40 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNY L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l43 lab=yb}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l44 lab=enb2}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l46 lab=vss}
-T {yb to vss in hold; W 8 holds yb at vss while gt first charges from xt} 60 -120 0 0 0.2 0.2 {}
+T {yb to vss in hold; lets go when min already conducts, so its gate edge pulls yb at most a few mV below vss} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MIN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 0 {name=l47 lab=in}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l48 lab=gt}
@@ -92,42 +98,48 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l52 lab=pg}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l53 lab=xt}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l54 lab=xt}
 T {connects xt to gt in track; n-well on xt; W 4 charges gt in ~0.1 ns} 460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MPP L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l55 lab=pg}
-C {devices/lab_pin.sym} 380 -250 0 0 {name=l56 lab=en}
+C {devices/lab_pin.sym} 380 -250 0 0 {name=l56 lab=md}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l58 lab=vdd}
-T {holds pg at vdd (mpx off) in hold} 460 -270 0 0 0.2 0.2 {}
+T {holds pg at vdd until md (and gt behind it) is up; W 2 so gt rising under mpx does not lift pg far past vdd} 460 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNPK L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l59 lab=pg}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l60 lab=en}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l60 lab=md}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l61 lab=yb}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l62 lab=vss}
-T {starts mpx at the rising en (yb is at vss then); min W: a slow pg edge lets xt drop gently, so yb does not dip below vss} 460 -120 0 0 0.2 0.2 {}
+T {starts mpx once md has precharged gt (yb then held by min); min W, so pg falls late in md's rise} 460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MNPG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 20 0 0 {name=l63 lab=pg}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l64 lab=gt}
 C {devices/lab_pin.sym} 420 80 0 0 {name=l65 lab=yb}
 C {devices/lab_pin.sym} 420 50 0 0 {name=l66 lab=vss}
 T {keeps pg = yb in track so mpx sees -vdd, never more} 460 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPR L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l83 lab=pg}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l84 lab=en}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l86 lab=vdd}
+T {raises pg as soon as en falls, so mpx lets go of gt and the sampling edge discharges gt alone; W 1 (W 0.5: THD -68 dBc at ff_cold)} 460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIS L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l67 lab=gt}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l69 lab=md}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l70 lab=vss}
-T {gate at vdd, source on md: in track md = vdd so vds = gt - vdd; wide, so gt follows md down on the falling en} 860 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=MI4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {gate at vdd, source on md: in track md = vdd so vds = gt - vdd; W 12, so gt follows md down on the falling en (W 8: vds 1.98 V at ss_cold)} 860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=MI4P L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l71 lab=md}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l72 lab=enb}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l74 lab=vdd}
-T {md = !enb: its pull-down sets how fast gt (with xt and cb) falls;} 860 -270 0 0 0.2 0.2 {}
+T {md = !enb; W 4 precharges gt through mdis to vdd - Vt in ~0.1 ns, before pg falls} 860 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MI4N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -180 0 0 {name=l75 lab=md}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l76 lab=enb}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 820 -150 0 0 {name=l78 lab=vss}
-T {W 1: md cannot drop far below gt, so mdis stays within vdd} 860 -170 0 0 0.2 0.2 {}
+T {W 1: sets how fast gt falls; md cannot drop far below gt, so mdis stays within vdd} 860 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=MSW L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 20 0 0 {name=l79 lab=in}
 C {devices/lab_pin.sym} 780 50 0 0 {name=l80 lab=gt}

@@ -7,20 +7,21 @@ E {}
 C {devices/ipin.sym} -600 -400 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -600 -360 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=clk}
-C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=cal}
-C {devices/opin.sym} -600 -240 0 0 {name=p5 lab=outp}
-C {devices/opin.sym} -600 -200 0 0 {name=p6 lab=outn}
-C {devices/ipin.sym} -600 -160 0 0 {name=p7 lab=trim[5:0]}
-C {devices/iopin.sym} -600 -120 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -600 -80 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=biasn}
+C {devices/ipin.sym} -600 -240 0 0 {name=p10 lab=biasp}
+C {devices/opin.sym} -600 -200 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -600 -160 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} -600 -120 0 0 {name=p7 lab=trim[5:0]}
+C {devices/iopin.sym} -600 -80 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -600 -40 0 0 {name=p9 lab=vss}
 T {dunsar_comp: StrongARM latch (NMOS input, clk high = evaluate, clk low = reset) with a cross-coupled NOR set-reset stage behind the latch nodes, so outp and outn are one-hot and both 0 in reset.} -600 -560 0 0 0.3 0.3 {}
-T {Trim POLARITY: code c puts c units on xp (inp side) and 63-c on xn; a higher code slows xp and RAISES the trip point Vos. cal = 1 adds one unit on xn: Vos drops by half a step, so the calibration search rounds (review R1).} -600 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Trim POLARITY: code c puts c units on xp (inp side) and 63-c on xn; a higher code slows xp and RAISES the trip point Vos. biasn = 1 adds one unit on xn (Vos half a step lower: the calibration search rounds, review R1); biasp = 1 adds one on xp (Vos half a step higher). Both units and their drivers are alike, so the two sides stay balanced.} -600 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MT L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l4 lab=vss}
-T {tail 8/0.15: integration current for clock to ready <= 1.2 ns at ss_cold at 0.1 mV (0.81 ns seen)} 60 380 0 0 0.25 0.25 {}
+T {tail 12/0.15: integration current for clock to ready <= 1.2 ns at ss_cold, 0.1 mV, the channel's loads. With the low-Vt latch: 8/0.15 1.244 ns, 12 1.171, 16 1.135 (fixed caps in); 16 buys 32 ps more for a third more current and a larger trim step} 60 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=M1 L=0.2 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 220 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} -220 250 0 0 {name=l6 lab=inp}
@@ -33,13 +34,13 @@ C {devices/lab_pin.sym} 180 250 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 220 250 0 0 {name=l12 lab=vss}
 T {matched to M1} 260 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 70 0 0 {name=l13 lab=la}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l14 lab=lb}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l15 lab=xp}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l16 lab=vss}
-T {NMOS latch pair 3/0.15: regeneration gm against the latch and SR-stage load} -140 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS latch pair 3/0.15, low Vt: once the integration nodes are down, the latch is two inverters whose metastable level at ss_cold (0.68 V with the standard device) leaves the NMOS at its threshold; the low-Vt pair regenerates about 1.4 times faster there (1 uV: 2.37 to 1.66 ns). Wider is slower (6 um: 1.48 against 1.41 ns, more load on la/lb and xp/xn). Its Vt mismatch reaches the input at 0.11 (1.3 mV sigma, from 0.66)} -140 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l17 lab=lb}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l18 lab=la}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l19 lab=xn}
@@ -79,18 +80,7 @@ C {devices/lab_pin.sym} 420 180 0 0 {name=l41 lab=xn}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l42 lab=clk}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 400 0 0 {name=MCP L=0.2 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -380 370 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} -420 400 0 0 {name=l46 lab=xp}
-C {devices/lab_pin.sym} -380 430 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} -380 400 0 0 {name=l48 lab=vss}
-T {fixed MOS cap on xp, 3.2/0.2: with the trim units sets the integration node to a step of 1.55 mV at ff_hot, the largest corner (<= 1.6 mV)} -340 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MCN L=0.2 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l50 lab=xn}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 420 400 0 0 {name=l52 lab=vss}
-T {matched to MCP} 460 380 0 0 0.25 0.25 {}
+T {No fixed cap on xp/xn: the drawn pair's wiring (about 22 fF a node) already holds the trim step below 1.6 mV (1.20 mV at ff_hot, 0.69 at ss_cold, drawn); the 3.2/0.2 MOS caps cost 25 ps of clock to ready at ss_cold (1.171 against 1.146 ns)} -600 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP1 L=0.15 W=5.04 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l53 lab=np}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l54 lab=la}
@@ -315,26 +305,37 @@ C {devices/lab_pin.sym} 920 1230 0 0 {name=l225 lab=tc5}
 C {devices/lab_pin.sym} 880 1260 0 0 {name=l226 lab=xn}
 C {devices/lab_pin.sym} 920 1290 0 0 {name=l227 lab=tc5}
 C {devices/lab_pin.sym} 920 1260 0 0 {name=l228 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MCLP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 730 0 0 {name=l229 lab=cb}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l230 lab=cal}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MBNP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l229 lab=cbn}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l230 lab=biasn}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l232 lab=vdd}
-T {cal: one extra unit on xn while cal = 1} 1260 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCLN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 0 {name=l233 lab=cb}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l234 lab=cal}
+T {biasn driver: unit inverter like a trim line's} 1260 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MBNN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l233 lab=cbn}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l234 lab=biasn}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1260 0 0 {name=MVC L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1230 0 0 {name=l237 lab=cb}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1260 0 0 {name=MVBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l237 lab=cbn}
 C {devices/lab_pin.sym} 1180 1260 0 0 {name=l238 lab=xn}
-C {devices/lab_pin.sym} 1220 1290 0 0 {name=l239 lab=cb}
+C {devices/lab_pin.sym} 1220 1290 0 0 {name=l239 lab=cbn}
 C {devices/lab_pin.sym} 1220 1260 0 0 {name=l240 lab=vss}
-T {cal unit on xn (in while cal = 1)} 1260 1240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1150 0 0 {name=MVD L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1120 0 0 {name=l241 lab=vdd}
+T {biasn unit on xn (in while biasn = 1)} 1260 1240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1150 0 0 {name=MVBP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1120 0 0 {name=l241 lab=cbp}
 C {devices/lab_pin.sym} 1180 1150 0 0 {name=l242 lab=xp}
-C {devices/lab_pin.sym} 1220 1180 0 0 {name=l243 lab=vdd}
+C {devices/lab_pin.sym} 1220 1180 0 0 {name=l243 lab=cbp}
 C {devices/lab_pin.sym} 1220 1150 0 0 {name=l244 lab=vss}
-T {dummy unit on xp, always out: balances MVC} 1260 1130 0 0 0.25 0.25 {}
+T {biasp unit on xp (in while biasp = 1)} 1260 1130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MBPP L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 730 0 0 {name=l245 lab=cbp}
+C {devices/lab_pin.sym} 1480 700 0 0 {name=l246 lab=biasp}
+C {devices/lab_pin.sym} 1520 670 0 0 {name=l247 lab=vdd}
+C {devices/lab_pin.sym} 1520 700 0 0 {name=l248 lab=vdd}
+T {biasp driver, matched to the biasn driver} 1560 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MBPN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l249 lab=cbp}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l250 lab=biasp}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l252 lab=vss}

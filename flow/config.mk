@@ -22,7 +22,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DUNSAR_ROOT)/flow/post_cts.tcl
 export DUNSAR_SDC             = $(DUNSAR_ROOT)/flow/dunsar_digital.sdc
 
-# about 60 flip-flops and 250 gates: a small core, loosely placed so that it routes cleanly
+# about 70 flip-flops and 340 gates: a small core, loosely placed so that it routes cleanly
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 export TNS_END_PERCENT  = 100

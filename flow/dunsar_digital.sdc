@@ -18,6 +18,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs -no_clocks]
 set_load 0.020 [all_outputs]
 set_load 0.050 [get_ports cal]
+# biasn and biasp each switch a half-step unit in both comparators: twice a trim bit's load
+set_load 0.040 [get_ports {biasn biasp}]
 set_max_transition 1.5 [current_design]
 
 set outside [at_mean_arrival clk]
@@ -39,10 +41,10 @@ set_input_delay {*}$outside 0.0 [get_ports rst_n]
 set_max_delay 12.5 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# cal, the trims, cal_done change on the rising clk and must settle in track: 2 ns before the
-# falling (sampling) edge, so the comparators' trim capacitors and the SAR see them settled.
-set_output_delay {*}$outside -clock_fall -max 2.0 [get_ports {cal cal_done trim_a[*] trim_b[*]}]
-set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {cal cal_done trim_a[*] trim_b[*]}]
+# cal, the bias units, the trims, cal_done change on the rising clk and must settle in track: 2 ns
+# before the falling (sampling) edge, so the comparators' trim capacitors and the SAR see them settled.
+set_output_delay {*}$outside -clock_fall -max 2.0 [get_ports {cal biasn biasp cal_done trim_a[*] trim_b[*]}]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports {cal biasn biasp cal_done trim_a[*] trim_b[*]}]
 
 # code, code_valid change on the falling clk; the system takes them on the next rising clk
 set_output_delay {*}$outside -max 5.0 [get_ports {code[*] code_valid}]

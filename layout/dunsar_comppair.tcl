@@ -17,14 +17,14 @@
 #   comparator's axis:
 #   R1/R2  the ready NOR2 + inverter (each two leaf gates in parallel)
 #   C1/C2  SR output stage (PMOS / NMOS, mirrored)
-#   C3/C4  reset PMOS and latch PMOS / latch NMOS and the fixed MOS caps, mirrored about u = 0
+#   C3/C4  reset PMOS and latch PMOS / low-Vt latch NMOS, mirrored about u = 0
 #   C5     input pair M1 M2 as two 5 um devices each, common centroid A B B A, dummies at both
 #          ends, and the tail in two halves
-#   V1-V8  trim varactors of both integration nodes in one array: 63 + 63 units, the cal unit and
-#          its dummy; rows of xp units and of xn units in the order P P N N N N P P, one map of
+#   V1-V8  trim varactors of both integration nodes in one array: 63 + 63 units, the biasn unit and
+#          the biasp unit; rows of xp units and of xn units in the order P P N N N N P P, one map of
 #          bits in every row, so each bit's xp and xn halves share one centroid
-#   D1-D8  the unit line drivers (one 0.84/0.42 inverter per unit, m = 2^i) and the cal driver
-# Changed geometry (the schematic keeps nf = 1): M1, M2 each 2 x 5/0.2; tail 2 x 4/0.15; the
+#   D1-D8  the unit line drivers (one 0.84/0.42 inverter per unit, m = 2^i) and the biasn and biasp drivers
+# Changed geometry (the schematic keeps nf = 1): M1, M2 each 2 x 5/0.2; tail 2 x 6/0.15; the
 # varactor units of one bit in one row are the fingers of one device (nf = 8, 4, 2, 1).
 
 set XC 9.1            ;# comparator axis at x = -XC (A) and +XC (B), on a track column
@@ -51,11 +51,11 @@ proc via2 {x y} { R via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [exp
 
 # one kit device cell for each (type, W, L, gate-contact side), made once
 array set CELLS {}
-proc devcell {t w l side {nf 1}} {
+proc devcell {t w l side {nf 1} {vt ""}} {
     global CELLS
-    set key $t/$w/$l/$side/$nf
+    set key $t/$w/$l/$side/$nf/$vt
     if {![info exists CELLS($key)]} {
-        set p [sky130::sky130_fd_pr__${t}fet_01v8_defaults]
+        set p [sky130::sky130_fd_pr__${t}fet_01v8${vt}_defaults]
         dict set p w $w
         dict set p l $l
         dict set p nf $nf
@@ -67,7 +67,7 @@ proc devcell {t w l side {nf 1}} {
             dict set p viagate 0
             dict set p min_allc 0
         }
-        set CELLS($key) [magic::gencell_makecell sky130::sky130_fd_pr__${t}fet_01v8 {*}$p]
+        set CELLS($key) [magic::gencell_makecell sky130::sky130_fd_pr__${t}fet_01v8${vt} {*}$p]
     }
     return $CELLS($key)
 }
@@ -82,18 +82,21 @@ proc row {name t wmax side top bot} {
 }
 set DEVS {}
 # dev ROW U W L GATE LEFT RIGHT: one device of comparator A at u (x = -XC + u) and its mirror in B
-# (NF fingers; FLIP 1 turns the device over, its gate contact on the row's diffusion side)
-proc dev {r u w l gn ln rn {nf 1} {flip 0}} {
+# (NF fingers; FLIP 1 turns the device over, its gate contact on the row's diffusion side; VT _lvt for
+# the low-Vt device)
+proc dev {r u w l gn ln rn {nf 1} {flip 0} {vt ""}} {
     global DEVS XC
-    lappend DEVS [list $r [expr {-$XC + $u}] $w $l [net A $gn] [net A $ln] [net A $rn] $nf $flip]
-    lappend DEVS [list $r [expr {$XC - $u}] $w $l [net B $gn] [net B $rn] [net B $ln] $nf $flip]
+    lappend DEVS [list $r [expr {-$XC + $u}] $w $l [net A $gn] [net A $ln] [net A $rn] $nf $flip $vt]
+    lappend DEVS [list $r [expr {$XC - $u}] $w $l [net B $gn] [net B $rn] [net B $ln] $nf $flip $vt]
 }
 proc flipside {side flip} { if {$flip} { return [expr {$side eq "t" ? "b" : "t"}] }; return $side }
 # comparator-local net names: ports get the pair's names, inner nets a prefix
 proc net {c n} {
     set lc [string tolower $c]
     switch -glob -- $n {
-        vdd - vss - inp - inn - cal { return $n }
+        vdd - vss - inp - inn { return $n }
+        biasn   { return biasn_$lc }
+        biasp   { return biasp_$lc }
         outp    { return ${lc}_p }
         outn    { return ${lc}_n }
         clk     { return clk_$lc }
@@ -108,8 +111,8 @@ row R2 n 1.0  b RS  R2g
 row C1 p 5.04 b C1s C12
 row C2 n 2.52 t C12 C2s
 row C3 p 2.0  b C3s C34
-row C4 n 3.2  t C34 C4s
-row C5 n 5.0  b C5s C5g
+row C4 n 3.0  t C34 C4s
+row C5 n 6.0  b C5s C5g
 # varactor rows in pairs about a shared gate channel, which carries xp (V12g, V78g) or xn (V34g, V56g).
 # Their units have no gate contact: each gate runs on in poly to a poly bar in the middle of the
 # channel, one bar a comparator, with one contact to the bus at the node's track.
@@ -146,20 +149,18 @@ dev C2 -1.5 2.52 0.15 la   vss  outp       ;# XMN1
 dev C2 -0.5 2.52 0.15 outn outp vss        ;# XMN2
 dev C2  0.5 2.52 0.15 outp vss  outn       ;# XMN4
 dev C2  1.5 2.52 0.15 lb   outn vss        ;# XMN3
-# C3/C4: reset and latch, mirrored about u = 0; the fixed MOS caps sit in C4 too
+# C3/C4: reset and latch, mirrored about u = 0; the latch NMOS are low-Vt devices
 dev C3 -2.5 1.5  0.15 clk  xp  vdd         ;# XMR3
 dev C3 -1.5 1.5  0.15 clk  vdd la          ;# XMR1
 dev C3 -0.5 2    0.15 lb   la  vdd         ;# XM5
 dev C3  0.5 2    0.15 la   vdd lb          ;# XM6
 dev C3  1.5 1.5  0.15 clk  lb  vdd         ;# XMR2
 dev C3  2.5 1.5  0.15 clk  vdd xn          ;# XMR4
-dev C4 -3.5 3.2  0.2  xp   vss vss         ;# XMCP
-dev C4 -0.5 3    0.15 lb   xp  la          ;# XM3
-dev C4  0.5 3    0.15 la   lb  xn          ;# XM4
-dev C4  3.5 3.2  0.2  xn   vss vss         ;# XMCN
+dev C4 -0.5 3    0.15 lb   xp  la  1 0 _lvt ;# XM3
+dev C4  0.5 3    0.15 la   lb  xn  1 0 _lvt ;# XM4
 # C5: input pair, dummy M1a M2a M2b M1b dummy, and the tail XMT in two halves outside
-dev C5 -3.85 4 0.15 clk vss tail           ;# XMT, half a
-dev C5  3.85 4 0.15 clk tail vss           ;# XMT, half b
+dev C5 -3.85 6 0.15 clk vss tail           ;# XMT, half a
+dev C5  3.85 6 0.15 clk tail vss           ;# XMT, half b
 dev C5 -2.75 5 0.2 vss vss  vss            ;# dummy
 dev C5 -1.65 5 0.2 inp xp   tail           ;# XM1, half a
 dev C5 -0.55 5 0.2 inn tail xn             ;# XM2, half a
@@ -171,7 +172,7 @@ dev C5  2.75 5 0.2 vss vss  vss            ;# dummy
 # (lines tc_i): xp and xn rows in the order P P N N N N P P share one centroid in y. Every row has the
 # same map, so each bit's xp and xn units share one centroid in x too: from the left bit 5 (8 units),
 # bit 4 (4), bit 3 (2), bit 2 (1) and one unit of bit 1 (rows 1 8 / 3 6), bit 0 (row 2 / 4), the
-# dummy XMVD (row 7) or the cal unit XMVC (row 5). The units of a bit in a row are the fingers of one
+# biasp unit XMVBP (row 7) or the biasn unit XMVBN (row 5). The units of a bit in a row are the fingers of one
 # device on one diffusion (all its sources and drains are the line), so a row is 11 um wide and its
 # poly bar short.
 set VGAP 0.4
@@ -191,9 +192,9 @@ vrow V1 P {tb5 tb4 tb3 tb2 tb1}
 vrow V2 P {tb5 tb4 tb3 tb2 tb0}
 vrow V3 N {tc5 tc4 tc3 tc2 tc1}
 vrow V4 N {tc5 tc4 tc3 tc2 tc0}
-vrow V5 N {tc5 tc4 tc3 tc2 cb}    ;# XMVC, cal unit on xn
+vrow V5 N {tc5 tc4 tc3 tc2 cbn}   ;# XMVBN, biasn unit on xn
 vrow V6 N {tc5 tc4 tc3 tc2 tc1}
-vrow V7 P {tb5 tb4 tb3 tb2 vdd}   ;# XMVD, dummy unit on xp, always out
+vrow V7 P {tb5 tb4 tb3 tb2 cbp}   ;# XMVBP, biasp unit on xp
 vrow V8 P {tb5 tb4 tb3 tb2 tb1}
 
 proc slotu {k} { global P; return [expr {($k - 7.5) * $P}] }
@@ -217,14 +218,15 @@ invs 8 8 2 trim1 tb1
 invs 8 10 2 tb1 tc1
 invs 8 12 1 trim0 tb0
 invs 8 13 1 tb0 tc0
-inv 8 14 cal cb       ;# XMCLP/XMCLN
+inv 8 14 biasn cbn   ;# XMBNP/XMBNN
+inv 8 15 biasp cbp   ;# XMBPP/XMBPN
 
 # ---------------------------------------------------------------- pins
 # A pin: channel, net, x, y relative to the row centre (where the stub starts), row.
 set PINS {}
 set BARS [dict create]     ;# "channel net" -> {x1 x2}: poly bars of the varactor rows
 foreach d $DEVS {
-    lassign $d r x w l gn ln rn nf flip
+    lassign $d r x w l gn ln rn nf flip vt
     lassign $ROW($r) t wmax side top bot
     set side [flipside $side $flip]
     set pad [expr {$w / 2.0 + ($t eq "n" ? 0.275 : 0.32)}]
@@ -330,10 +332,10 @@ proc netspan {n} {
     set i1 [tcl::mathfunc::min {*}$is]
     set i2 [tcl::mathfunc::max {*}$is]
     if {[lsearch $TOPPORTS $n] >= 0} { set i1 -1 }
-    if {[string match trim_* $n]} { set i2 [llength $CHANS] }
+    if {[string match trim_* $n] || [string match bias* $n]} { set i2 [llength $CHANS] }
     return [list $i1 $i2]
 }
-# fixed tracks: supplies outside the device span on both sides; inp, inn and cal on the axis
+# fixed tracks: supplies outside the device span on both sides; inp and inn on the axis
 foreach s {-1 1} {
     lappend TRACKS [list vss [expr {$s * ($XR + 1.5)}] -1 [llength $CHANS]]
     lappend TRACKS [list vdd [expr {$s * ($XR + 2.2)}] -1 [llength $CHANS]]
@@ -342,19 +344,18 @@ lappend TRACKS [list inp 0 -1 [chidx C5g]]
 # vss tracks beside the plates' riser (inp on metal3, inn on metal4 above it): the metal3 tracks of the
 # comparators' nodes (xn, a_p, lb at 6 to 8 um) would otherwise couple to inp and not to inn
 foreach s {-1 1} { lappend TRACKS [list vss [expr {$s * $TP}] -1 [chidx C5g]] }
-lappend TRACKS [list cal 0 [chidx D8g] [llength $CHANS]]
 # comparator A's nets: nearest free column left of the axis; B takes the mirror column
 set ANETS {}
 dict for {n chs} $NETCH {
     if {[string match B.* $n] || [string match b_* $n] || [string match *_b* $n]} { continue }
-    if {$n in {vdd vss inp inn cal}} { continue }
-    if {[llength $chs] < 2 && [lsearch $TOPPORTS $n] < 0 && ![string match trim_* $n]} { continue }
+    if {$n in {vdd vss inp inn}} { continue }
+    if {[llength $chs] < 2 && [lsearch $TOPPORTS $n] < 0 && ![string match trim_* $n] && ![string match bias* $n]} { continue }
     lappend ANETS $n
 }
 proc bname {n} {
     if {$n eq "-"} { return - }
     if {[string match A.* $n]} { return B.[string range $n 2 end] }
-    return [string map {a_p b_p a_n b_n rdy_a rdy_b clk_a clk_b trim_a trim_b} $n]
+    return [string map {a_p b_p a_n b_n rdy_a rdy_b clk_a clk_b trim_a trim_b biasn_a biasn_b biasp_a biasp_b} $n]
 }
 # The nodes that must match take columns mirrored about the comparator's axis (column 13), with the
 # columns beside them left empty over their length: xp/xn 4 columns out, la/lb 2.
@@ -388,8 +389,13 @@ foreach {b u} {5 -3.3 4 0.4 3 2.5 2 3.7 1 4.6 0 4.6} {
     set TARGET(A.tb$b) [expr {-$XC + $u}]
     set TARGET(A.tc$b) [expr {-$XC + $u}]
 }
-set TARGET(A.cb) [expr {-$XC + 4.6}]
-foreach n [lsort $ANETS] {
+set TARGET(A.cbn) [expr {-$XC + 4.6}]
+set TARGET(A.cbp) [expr {-$XC + 4.6}]
+# the biasp unit's line and the half-step ports go last, so that every other net keeps the column it
+# had before the biasp unit was made switchable (the integration nodes' coupling to the trim lines,
+# and with it their balance, stays as it was)
+set LATE [lsearch -all -inline -regexp $ANETS {^(A\.cbp|bias)}]
+foreach n [concat [lsort [lsearch -all -inline -not -regexp $ANETS {^(A\.cbp|bias)}]] [lsort $LATE]] {
     if {$n in $FIXEDTRACKS} { continue }
     lassign [netspan $n] i1 i2
     set xs [dict get $NETX $n]
@@ -446,7 +452,7 @@ foreach ch $CHANS {
     dict for {k iv} $BUS {
         lassign $k c n
         if {$c ne $ch} { continue }
-        if {$n in [concat vdd vss $SHIELDS inp inn cal]} { lappend order $n } else { lappend rest $n }
+        if {$n in [concat vdd vss $SHIELDS inp inn]} { lappend order $n } else { lappend rest $n }
     }
     set order [lsort $order]
     foreach n [lsort $rest] { if {[bname $n] ne $n} { lappend order $n } }
@@ -561,7 +567,7 @@ proc tapy {ch} {
 # ---------------------------------------------------------------- draw
 # devices: origin of the kit cell from the diffusion centre
 foreach d $DEVS {
-    lassign $d r x w l gn ln rn nf flip
+    lassign $d r x w l gn ln rn nf flip vt
     lassign $ROW($r) t wmax side
     set side [flipside $side $flip]
     set off [expr {$t eq "n" ? 0.155 : 0.18}]
@@ -580,7 +586,7 @@ foreach d $DEVS {
         }
         continue
     }
-    getcell [devcell $t $w $l $side] child 0 0 parent [g $x]um [g $oy]um
+    getcell [devcell $t $w $l $side 1 $vt] child 0 0 parent [g $x]um [g $oy]um
 }
 # stubs (metal1) and via1 from each pin to its bus
 foreach p $PINS {
@@ -690,7 +696,7 @@ foreach r $ROWS {
 }
 
 # ---------------------------------------------------------------- ports (labels on metal)
-set PORTS {inp inn clk_a clk_b cal trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0]
+set PORTS {inp inn clk_a clk_b biasn_a biasp_a biasn_b biasp_b trim_a[5] trim_a[4] trim_a[3] trim_a[2] trim_a[1] trim_a[0]
            trim_b[5] trim_b[4] trim_b[3] trim_b[2] trim_b[1] trim_b[0] a_p a_n b_p b_n rdy_a rdy_b vdd vss}
 set idx 0
 foreach pn $PORTS {

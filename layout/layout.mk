@@ -1,7 +1,7 @@
 # Layout of the comparator pair (included from the Makefile).
 #   make layout        build/gds/dunsar_comppair.gds from layout/dunsar_comppair.tcl (Magic, kit device generators),
 #                      and its extraction with parallel fingers merged, which the channel's benches simulate
-#   make layout-png    docs/comppair-layout.png from that GDS
+#   make layout-png    doc/comppair-layout.png from that GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -9,9 +9,10 @@ PYTHON_EXE ?= python3
 
 layout: build/gds/dunsar_comppair.gds build/extracted/dunsar_comppair.merged.spice
 
-# signoff's extraction (capacitance only, signoff/comppair.toml), then the fingers merged
+# signoff's extraction (capacitance only, signoff/comppair.toml), then the fingers merged. The empty
+# pair_extracted makes signoff extract with Magic instead of handing back the merged netlist.
 build/extracted/dunsar_comppair.merged.spice: build/gds/dunsar_comppair.gds layout/merge_parallel.py signoff/comppair.toml $(NETLISTS)
-	signoff extract signoff/comppair.toml dunsar_comppair > build/gds/dunsar_comppair.extract.log 2>&1 \
+	signoff extract -D pair_extracted= signoff/comppair.toml dunsar_comppair > build/gds/dunsar_comppair.extract.log 2>&1 \
 		|| { tail -20 build/gds/dunsar_comppair.extract.log; exit 1; }
 	python3 layout/merge_parallel.py build/extracted/dunsar_comppair.spice $@
 
@@ -23,4 +24,4 @@ build/gds/dunsar_comppair.gds: layout/dunsar_comppair.tcl
 	@test -s $@
 
 layout-png: build/gds/dunsar_comppair.gds
-	$(PYTHON_EXE) layout/png.py $< docs/comppair-layout.png
+	$(PYTHON_EXE) layout/png.py $< doc/comppair-layout.png

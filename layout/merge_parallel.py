@@ -8,7 +8,9 @@ lines against the schematic's 140 instances with m): the benches then simulate a
 slower than on the schematic (offset bench at ff_hot; design notes, comparator pair layout). Devices
 with the same gate, bulk, model, W and L and the same two channel nets (either way round) are one
 device with m = N here; their junction areas and perimeters are the group's mean, taken with the
-group's first device's orientation, so that m = N gives the drawn sums. Every capacitor line is
+group's first device's orientation, so that m = N gives the drawn sums. Each merged device also gets
+mult = N: the kit draws one mismatch sample per instance, scaled by 1/sqrt(l w mult), so m alone
+would give N fingers the sigma of one. Every capacitor line is
 kept as Magic wrote it. The result is the netlist that signoff simulates for the pair (the `extracted`
 key of signoff/dunsar.toml); signoff checks that it matches the schematic and holds Magic's
 capacitance.
@@ -56,7 +58,7 @@ def main(src, dst):
     n_in = sum(grp["n"] for grp in groups.values())
     with open(dst, "w") as f:
         f.write(f"* dunsar_comppair: Magic's extraction with parallel fingers merged (layout/merge_parallel.py,\n"
-                f"* generated; {n_in} MOS lines into {len(groups)} devices with m)\n")
+                f"* generated; {n_in} MOS lines into {len(groups)} devices with mult and m)\n")
         for kind, item in out:
             if kind == "line":
                 f.write(item + "\n")
@@ -66,7 +68,7 @@ def main(src, dst):
             n = grp["n"]
             f.write(f"{grp['name']} {grp['d']} {g} {grp['s']} {b} {model} "
                     f"ad={grp['ad'] / n:.6g} pd={grp['pd'] / n:.6g} as={grp['as'] / n:.6g} ps={grp['ps'] / n:.6g} "
-                    f"w={w} l={l} m={n}\n")
+                    f"w={w} l={l} mult={n} m={n}\n")
     print(f"merge_parallel: {n_in} MOS lines into {len(groups)} devices; "
           f"{sum(1 for k, i in out if k == 'line' and re.match(r'^[Cc]', i))} capacitors kept")
 

@@ -1,6 +1,6 @@
 """Picture of a drawn layout, for the docs.
 
-    $PYTHON_EXE layout/png.py build/gds/dunsar_comppair.gds docs/comppair-layout.png [HEIGHT]
+    $PYTHON_EXE layout/png.py build/gds/dunsar_comppair.gds doc/comppair-layout.png [HEIGHT]
 
 Draws the GDS's top cell with the SKY130 layers that matter to a reader (wells, diffusion, poly,
 local interconnect, metal 1 to 4, the vias), on a white ground, HEIGHT pixels tall (1600 unless given).

@@ -13,8 +13,11 @@
 * once one rail has won.
 * The rising clk loads d and done into the register; two delay units later (>= 0.3 ns at ff_cold,
 * R7) clr clears the bit cells, which stay cleared while clk is high. In cal the DAC outputs stay 0,
-* short = cal and not clk, and the first fire waits twelve units (1.8 ns at ff_cold, R2); out of cal it
+* short = cal and not clk, and the first fire waits sixteen units (2.4 ns at ff_cold, R2); out of cal it
 * follows the sampling edge through six gates (0.7 ns at ss_cold).
+* A conversion in cal makes five decisions (A three votes, B two) and done follows decision 5: bit
+* cells 6 to 9 stay cleared. Nine votes near the trip point, with the waits that keep the plates within
+* 50 uV at each fire, do not fit the 27.5 ns of 25 MS/s at ss_hot (design review D1; design notes).
 *
 * Timing per decision (delay unit about 0.24 ns tt, 0.30 ns ss_cold, 0.15 ns ff_cold):
 *   rail -> ready (pair: NOR, INV) -> rq (two gates) -> step latch (two gates) + fire delay (units)
@@ -31,18 +34,20 @@ xckb   clk ckb vdd vss dunsar_inv
 xcd1   clk ckd1 vdd vss dunsar_delay
 xcd2   ckd1 ckd2 vdd vss dunsar_delay
 xclrn  clk ckd2 clrn vdd vss dunsar_nand2
-* clr fans out to nine bit cells (two gates each): two inverters in parallel
+* clr fans out to five bit cells (two gates each): two inverters in parallel
 xclr   clrn clr vdd vss dunsar_inv m=2
 xcalb  cal calb vdd vss dunsar_inv
+* clr for bit cells 6 to 9 also holds them clear in cal: clr6 = clr or cal
+xclr6  clrn calb clr6 vdd vss dunsar_nand2 m=2
 * short = cal and not clk (R2): drives the bootstrapped switch's control
 xshn   cal ckb shortn vdd vss dunsar_nand2
 xsh    shortn short vdd vss dunsar_inv m=2
 
 * ---- first fire: at once after the sampling edge (the sampler's switch opens within the gates
-* of this path), twelve delay units in cal (1.8 ns at ff_cold, 2.9 ns at tt, 3.4 ns at ss_cold). In
-* the channel the plates' difference settles with a tail of about 0.19 ns at tt (the CDAC's bottom-plate
-* drivers, behind the short's own 0.045 ns): from 0.6 V it needs about 2.3 ns of short to fall below
-* 50 uV (R2; design notes, calshort)
+* of this path), sixteen delay units in cal (about 2.4 ns at ff_cold, 3.9 ns at tt, 4.5 ns at ss_cold).
+* In the channel the plates' difference settles with a tail of about 0.19 ns at tt and 0.5 ns at
+* ss_cold (the CDAC's bottom-plate drivers, behind the short's own 0.045 ns): twelve units left about
+* 100 ppm of a full-scale sample at ss_cold (R2; design notes, calshort)
 xf0    ckb fl0 vdd vss dunsar_delay
 xf1    fl0 fl1 vdd vss dunsar_delay
 xf2    fl1 fl2 vdd vss dunsar_delay
@@ -54,7 +59,11 @@ xf7    fl6 fl7 vdd vss dunsar_delay
 xf8    fl7 fl8 vdd vss dunsar_delay
 xf9    fl8 fl9 vdd vss dunsar_delay
 xf10   fl9 fl10 vdd vss dunsar_delay
-xf11   fl10 dl vdd vss dunsar_delay
+xf11   fl10 fl11 vdd vss dunsar_delay
+xf12   fl11 fl12 vdd vss dunsar_delay
+xf13   fl12 fl13 vdd vss dunsar_delay
+xf14   fl13 fl14 vdd vss dunsar_delay
+xf15   fl14 dl vdd vss dunsar_delay
 xg1a   ckb calb g1s vdd vss dunsar_nand2
 xg1b   dl cal g1l vdd vss dunsar_nand2
 xg1    g1s g1l g1 vdd vss dunsar_nand2
@@ -67,10 +76,10 @@ xb2 b_p b_n v1 clr cal bp[6] bn[6] q2 v2 wt2 vdd vss dunsar_bitcell
 xb3 a_p a_n v2 clr cal bp[5] bn[5] q3 v3 wt3 vdd vss dunsar_bitcell
 xb4 b_p b_n v3 clr cal bp[4] bn[4] q4 v4 wt4 vdd vss dunsar_bitcell
 xb5 a_p a_n v4 clr cal bp[3] bn[3] q5 v5 wt5 vdd vss dunsar_bitcell
-xb6 b_p b_n v5 clr cal bp[2] bn[2] q6 v6 wt6 vdd vss dunsar_bitcell
-xb7 a_p a_n v6 clr cal bp[1] bn[1] q7 v7 wt7 vdd vss dunsar_bitcell
-xb8 b_p b_n v7 clr cal bp[0] bn[0] q8 v8 wt8 vdd vss dunsar_bitcell
-xb9 a_p a_n v8 clr vdd b9p b9n q9 done9 wt9 vdd vss dunsar_bitcell
+xb6 b_p b_n v5 clr6 cal bp[2] bn[2] q6 v6 wt6 vdd vss dunsar_bitcell
+xb7 a_p a_n v6 clr6 cal bp[1] bn[1] q7 v7 wt7 vdd vss dunsar_bitcell
+xb8 b_p b_n v7 clr6 cal bp[0] bn[0] q8 v8 wt8 vdd vss dunsar_bitcell
+xb9 a_p a_n v8 clr6 vdd b9p b9n q9 done9 wt9 vdd vss dunsar_bitcell
 
 * ---- ready into the step latches: out of cal as it comes (two gates); in cal two delay units
 * later (rq = rdy and (not cal or rdy two units ago)), so that the comparator that decided has reset
@@ -173,5 +182,10 @@ xr3 q6 clk d[3] vdd vss dunsar_dff
 xr2 q7 clk d[2] vdd vss dunsar_dff
 xr1 q8 clk d[1] vdd vss dunsar_dff
 xr0 q9 clk d[0] vdd vss dunsar_dff
-xrd done9 clk done vdd vss dunsar_dff
+* done: decision 9 out of cal, decision 5 in cal; two gates behind d[0], so a captured done
+* never comes with an undecided d[0]
+xdn9 done9 calb dn9 vdd vss dunsar_nand2
+xdn5 v5 cal dn5 vdd vss dunsar_nand2
+xdn  dn9 dn5 donein vdd vss dunsar_nand2
+xrd donein clk done vdd vss dunsar_dff
 .ends dunsar_sar

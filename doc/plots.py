@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, drawn from a sign-off run's folders (generator of docs/*.png but the layout's).
+"""The datasheet's curves, drawn from a sign-off run's folders (generator of doc/*.png but the layout's).
 
-    .venv/bin/python3 docs/plots.py [SPEC_DIR]     (default build/signoff/dunsar/spec, after `make signoff`)
+    .venv/bin/python3 doc/plots.py [SPEC_DIR]     (default build/signoff/dunsar/spec, after `make signoff`)
 
 Reads what the benches left in their run folders and the run's values.csv; writes
-  docs/tone-spectrum.png    the transistor tone's spectrum (tone/tt/tone_record.txt) beside the model's
+  doc/tone-spectrum.png    the transistor tone's spectrum (tone/tt/tone_record.txt) beside the model's
                             on the same 128-sample tone (tone/tt/tone_model_codes.txt)
-  docs/sndr-corners.png     the model's SNDR (lowest of its mismatch draws) at each corner, with the
+  doc/sndr-corners.png     the model's SNDR (lowest of its mismatch draws) at each corner, with the
                             transistor tone at tt, against the 44 dB row and the 47 dB stretch
-  docs/trim-transfer.png    each comparator's trip point against its trim code at each corner (trim/*/trim_vos.csv)
-  docs/decisions.png        one conversion's decisions in time at tt, 20 MS/s (conversion/tt/conversion_waves.txt)
-The layout's picture, docs/comppair-layout.png, is drawn by layout/png.py. A missing file is an error.
+  doc/trim-transfer.png    each comparator's trip point against its trim code at each corner (trim/*/trim_vos.csv)
+  doc/decisions.png        one conversion's decisions in time at tt, 20 MS/s (conversion/tt/conversion_waves.txt)
+The layout's picture, doc/comppair-layout.png, is drawn by layout/png.py. A missing file is an error.
 """
 
 import csv
@@ -29,7 +29,7 @@ from model.metrics import decisions_to_codes, parse_decisions  # noqa: E402
 from waves import crossings, read_wrdata, value_at  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-DOCS = ROOT / "docs"
+DOCS = ROOT / "doc"
 SIZE = (7.0, 4.0)
 
 

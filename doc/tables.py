@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """The datasheet's table of results, from a sign-off run's values.csv (generator of the section of
-docs/datasheet.md between its 'tables.py' markers).
+doc/datasheet.md between its 'tables.py' markers).
 
-    .venv/bin/python3 docs/tables.py build/signoff/dunsar/spec/values.csv "RUN NAME"
+    .venv/bin/python3 doc/tables.py build/signoff/dunsar/spec/values.csv "RUN NAME"
 
 For every row of signoff/dunsar.limits.toml and signoff/dunsar.toml: its limit, then the run's
 figures at each corner (the least and greatest over the mismatch samples where the row has them),
 the least, the typical (tt, nominal or the samples' median) and the greatest, and the netlist the run
 simulated. A row with no figure in values.csv is printed as 'no figure'. Rewrites the section in
-docs/datasheet.md in place.
+doc/datasheet.md in place.
 """
 
 import csv
@@ -20,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-BEGIN = "<!-- tables.py: begin (generated from values.csv; edit docs/tables.py, not this table) -->"
+BEGIN = "<!-- tables.py: begin (generated from values.csv; edit doc/tables.py, not this table) -->"
 END = "<!-- tables.py: end -->"
 # what each bench simulates (the comparator pair is drawn: every bench that holds it simulates its extraction)
 NETLIST = {"conversion": "pair extracted, other blocks schematic", "tone": "pair extracted, other blocks schematic",
@@ -91,10 +91,10 @@ def main():
         lines.append(f"| {name} | {limit(r)} | {samples or '-'} | " + " | ".join(cells)
                      + f" | {fmt(min(allv))} | {typ_text} | {fmt(max(allv))} | {net} |")
     lines += ["", END]
-    ds = ROOT / "docs" / "datasheet.md"
+    ds = ROOT / "doc" / "datasheet.md"
     text = ds.read_text()
     if BEGIN not in text or END not in text:
-        sys.exit("docs/datasheet.md has no tables.py markers")
+        sys.exit("doc/datasheet.md has no tables.py markers")
     text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: "\n".join(lines), text, flags=re.S)
     ds.write_text(text)
 

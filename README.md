@@ -11,59 +11,62 @@ that a start-up calibration search sets. The technique follows Kull et al., ISSC
  vinp ─50Ω─┐  ┌──────────┐ topp ┌──────────────┐        ┌─────────────── comparator pair ─────────┐
            ├─▶│ sampler  │─────▶│ CDAC  (P, N) │──topp──▶ comp A ─┐                                │
  vinn ─50Ω─┘  │ bootstr. │─────▶│ unit caps    │──topn──▶ comp B ─┴▶ ready detect ─▶ rdy_a, rdy_b  │
-        clk ─▶└──────────┘ topn └──────▲───────┘        └──▲──trim_a[5:0], trim_b[5:0], cal──────┘
+        clk ─▶└──────────┘ topn └──────▲───────┘        └──▲──trim_a, trim_b, biasn, biasp───────┘
                                        │ bp[k], bn[k]       │ clk_a, clk_b           │
                                 ┌──────┴────────────────────┴────────────────────────▼──┐
                       clk, cal ▶│ sequencer + 9 SAR bit cells + output register        │▶ d[8:0], done
                                 └──────────────────────────────────────────────────────┘
               rst_n, recal ▶ dunsar_digital (SystemVerilog: calibration search, decoder) ▶ code[7:0], code_valid, cal_done
-                                   ▶ cal, trim_a[5:0], trim_b[5:0] back to the channel
+                                   ▶ cal, biasn, biasp, trim_a[5:0], trim_b[5:0] back to the channel
 ```
 
 ## Results
 
-Every figure below is from one run: the CI run of 370c8a7 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-20: 53.5 minutes, exit 0). The comparator pair is drawn and its extraction
-(capacitance only) is simulated wherever a bench holds it; every other analog block is a schematic;
-the calibration logic is its RTL (logic bench, co-simulation) and its routed gates (flow). Worst of
-the corners unless a corner is named; offset rows are the worst of 10 fixed-seed mismatch samples a
-corner. The channel's sign-off ended SIGNOFF OPEN (everything that failed is on the pending list:
-trim_range, device_stress and the faults R4 and R7 that their tests do not catch), and so did the
-pair's own configuration (pair_ready at ss_cold, measured at the comparators' own trip point since
-this issue). Only `SIGNOFF PASS` is signed off. The datasheet (`docs/datasheet.md`) has every row at
-every corner.
+The figures below are from the CI run of 9d2fe9c (`bash .ci/run` on a clean clone with an empty
+HOME, 8 cores, 2026-12-21, with the lock beside the clone) unless a row names another run. In that
+run the comparator pair is drawn and its extraction (capacitance only, fingers merged with their
+mismatch) is simulated wherever a bench holds it. Every other analog block is a schematic, and the
+calibration logic is its RTL (logic bench, co-simulation) and its routed gates (flow). Offset rows
+are the worst of 10 fixed-seed mismatch samples a corner.
 
-| row | limit | figure | corners | result |
-|---|---|---|---|---|
-| tone (transistor SNDR, 128 samples, M = 63) | >= 44 dB | 50.06 dB, 128 of 128 done | tt | met |
-| sndr (model, near-Nyquist 1024-sample tone, lowest of 20 mismatch draws) | >= 44 dB | 49.25 tt, 49.27 ss_cold, 49.00 ss_hot, 49.20 ff_cold, 49.03 ff_hot dB | all five | met |
-| sndr_47 (stretch, model) | >= 47 dB | 49.00 dB (ss_hot) | all five | met (stretch) |
-| agreement (model against transistors, same 128-sample tone, noise off) | <= 2 dB | 0.066 dB (model 50.13, transistors 50.06) | tt | met |
-| conversion_time (nine decisions, 32 conversions, 20 MS/s) | <= 37.5 ns | 25.17 ss_cold, 25.20 ss_hot ns | ss_cold, ss_hot | met |
-| conversion_time_25 (stretch, 25 MS/s) | <= 27.5 ns | 18.21 tt, 25.17 ss_cold, 24.84 ss_hot, 13.41 ff_cold, 14.81 ff_hot ns | all five | met (stretch) |
-| power (vdd and vref, 20 MS/s) | <= 0.8 mW | 0.333 mW | tt | met |
-| residual_offset (after the search, at conversion's common modes) | within 1.2 mV | 0.715 tt, 0.570 ss_cold, 0.793 ss_hot, 1.027 ff_cold, 0.906 ff_hot mV | all five | met |
-| offset_before (printed) | none | 13.7 tt, 14.0 ss_cold, 13.7 ss_hot, 13.7 ff_cold, 13.5 ff_hot mV | all five | printed |
-| sampler_thd | <= -52 dBc | -78.4 tt, -87.3 ss_cold, -83.5 ss_hot, -76.4 ff_cold, -73.7 ff_hot | all five | met |
-| trim_step | <= 1.6 mV | 0.84 tt, 0.57 ss_cold, 0.77 ss_hot, 0.87 ff_cold, 1.04 ff_hot | all five | met |
-| trim_range | >= 50 mV | 25.7 tt, 16.8 ss_cold, 23.7 ss_hot, 26.3 ff_cold, 32.1 ff_hot | all five | missed (pending) |
-| cal_time_logic (logic bench, worst of 113 cases, 30 % of conversions cut) | <= 8 us | 1.866 us | tt (clocked) | met |
-| cal_time_cosim (channel with the logic in d_cosim, one mismatch sample) | <= 8 us | 1.500 us; known offsets A -7.28, B +4.41 mV; residuals with cal low A +0.06, B -0.02 mV; 36 conversions after release, none wrong | tt | met |
-| logic_failures | 0 | 0 | (no corner) | met |
-| flow_setup_slack, flow_hold_slack (slow and fast Liberty corners) | >= 0 ns | +5.36 ns, +0.16 ns | (the flow's own) | met |
-| flow_drc (routed GDS) | 0 | 0 | | met |
-| own: pair_ready (the drawn pair alone, 0.1 mV above each comparator's own trip point) | <= 1.2 ns | 0.906 tt, 1.389 ss_cold, 0.722 ff_hot ns | tt, ss_cold, ff_hot | missed at ss_cold (pending); the 1.193 ns reported before was at the pair's layout offset (review F2) |
-| own: pair DRC (KLayout, Magic) and LVS | clean | clean; 6638 um2, 146 devices | | met |
-| own: conversions_done (R7), 25 MS/s | 32 of 32 | 32 of 32 at every corner | all five | met |
-| own: code_errors (R3, R5, L4), 25 MS/s | 0 beyond 0.75 LSB | 0 at every corner | all five | met |
-| own: full_scale (L4), 25 MS/s | >= 1.2 Vpp | 1.224 tt, 1.235 ss_cold, 1.234 ss_hot, 1.213 ff_cold, 1.212 ff_hot Vpp | all five | met |
-| own: both_high (R4), each comparator's own trip point +-10 uV | 0 ns | 0 ns at every corner | all five | met |
-| own: plate_difference (R2) | <= 50 uV | 6.1 tt, 14.7 ss_cold, 8.7 ss_hot, 17.7 ff_cold, 7.8 ff_hot uV | all five | met |
-| own: cdac_dnl, 10 samples | <= 0.5 LSB | at most 0.043 LSB | all five | met |
-| own: device_stress (sampler) | <= 1.98 V | 1.930 tt, 1.929 ss_cold, 1.894 ss_hot, 2.080 ff_cold, 2.083 ff_hot V | all five | missed at ff (pending) |
-| own: noise_estimate (.noise, an estimate; printed) | none (budget 400 uV) | 259 tt, 219 ss_cold, 290 ss_hot, 231 ff_cold, 304 ff_hot uV rms | all five | printed |
-| own: offset_drift (printed) | none | 2.48 tt, 6.63 ss_cold, 4.15 ss_hot, 4.15 ff_cold, 2.72 ff_hot mV | all five | printed; recalibration rule in the datasheet |
-| faults R1, R2, R3, R5, R6 (design review) | each must fail its row | R1 residual_offset 1.410 mV (ss_hot sample 2); R2 plate_difference 212858 uV (ss_cold); R3 cdac_dnl 0.913 LSB (ff_cold); R5 code_errors 24 (ss_cold, 25 MS/s); R6 conversions_done 0 (ss_cold, 25 MS/s) | all five | caught |
-| faults R4, R7 | must fail both_high, conversions_done | not caught: both rows still met with the fault | all five | listed misses (pending) |
+That run ended SIGNOFF FAIL, for reasons that no circuit causes. Its co-simulation timed out at 100
+minutes, and signoff's spec check then stopped at the locked row trim_range, whose out_of_reach
+list holds text where signoff expects the paths of record files (pending row
+`lock-trim_range-out_of_reach`). Every row's figure is still written to the run's values.csv. The
+pair's own configuration timed out on its pair bench, which at a lower priority got almost no
+core beside the channel's runs (it now runs at the channel's priority). The whole run took 132
+minutes, more than CI's 120 (design notes, cost of the sign-off). Only `SIGNOFF PASS` is signed off.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| conversion_time (nine decisions, 32 conversions, 20 MS/s) | <= 37.5 ns | 23.93 ss_cold, 23.92 ss_hot ns | CI run of 9d2fe9c |
+| conversion_time_25 (stretch, 25 MS/s) | <= 27.5 ns | 17.31 tt, 23.95 ss_cold, 23.94 ss_hot, 12.78 ff_cold, 14.18 ff_hot ns | the same |
+| power (vdd and vref, 20 MS/s, tt) | <= 0.8 mW | 0.338 mW | the same |
+| conversions_done, code_errors, full_scale (own, 25 MS/s) | 32 of 32; 0 beyond 0.75 LSB; >= 1.2 Vpp | 32 of 32 and 0 wrong at every corner; full scale 1.211 (ff_hot) to 1.235 Vpp (ss_cold) | the same |
+| cm_table_conv, cm_table_conv_20, cm_table_cal (own) | inside the offset bench's table | inside at every corner and both rates | the same |
+| residual_offset (after the search, at conversion's common modes) | within 1.2 mV | 0.809 tt, 0.504 ss_cold, 0.613 ss_hot, 0.770 ff_cold, 0.529 ff_hot mV | the same |
+| offset_before, offset_drift (printed) | none | before at most 16.82 mV; drift at most 5.92 mV (ss_cold) | the same |
+| residual_rounding (own, D4) | <= 0.85 steps | at most 0.719 (tt) | the same |
+| rounding_planted (own, R1) | <= 0.5 steps | 0.25 at every corner | the same |
+| offset at ff_hot, 50 samples (make offset-50) | within 1.2 mV | residual at most 0.961 mV (sample 26), rounding at most 0.751 steps, before 1.75 to 18.31 mV, drift at most 2.69 mV; the last decision moved 1 of the 100 comparators a code up | offset at ff_hot, 50 samples, `signoff sim` on the clone of 9d2fe9c after its CI run, 2026-12-21 |
+| sampler_thd | <= -52 dBc | -84.4 tt, -88.3 ss_cold, -81.2 ss_hot, -78.2 ff_cold, -79.9 ff_hot dBc | CI run of 9d2fe9c |
+| device_stress (own) | <= 1.98 V | 1.888 tt, 1.945 ss_cold, 1.873 ss_hot, 2.059 ff_cold, 2.043 ff_hot V: missed at ff (pending) | the same |
+| sndr (model, near-Nyquist 1024-sample tone, lowest of 20 draws) | >= 44 dB | 49.03 tt, 49.33 ss_cold, 49.09 ss_hot, 49.12 ff_cold, 48.93 ff_hot dB | the same |
+| sndr_47 (stretch) | >= 47 dB | 48.93 dB (ff_hot) | the same |
+| tone (transistor chain, 128 samples) | >= 44 dB | 49.47 dB | the same |
+| agreement (model against transistors) | <= 2 dB | 0.038 dB | the same |
+| cal_time_logic, logic_failures | <= 8 us; 0 | 4.216 us (worst of 229 cases, up to 30 % of conversions cut); 0 failures | the same |
+| cal_time_cosim | <= 8 us | 3.200 us (62 conversions of search); trims A 35, B 27 against known offsets of -2.39 and +4.17 mV at code 32; residuals with cal low +0.150 (A) and -0.194 mV (B); 19 conversions after release, all done, none wrong. In the CI run the co-simulation timed out at its 100 minutes | `signoff sim signoff/dunsar.toml cosim --corner tt` on a copy with a 200-minute time-out, after the CI run of 9d2fe9c (89.4 minutes, 98 CPU-minutes for its two processes) |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns; 0 | +4.97 ns, +0.13 ns; 0 | CI run of 9d2fe9c |
+| trim_step | <= 1.6 mV | 1.02 tt, 0.70 ss_cold, 0.95 ss_hot, 1.06 ff_cold, 1.22 ff_hot mV | the same |
+| trim_range | >= 50 mV | 31.1 tt, 21.1 ss_cold, 28.9 ss_hot, 31.8 ff_cold, 37.0 ff_hot mV: out of reach (pending) | the same |
+| both_high (own, R4) | 0 ns | 0 ns at every corner | the same |
+| noise_estimate (.noise, an estimate; printed) | none (budget 400 uV) | 284 tt, 229 ss_cold, 320 ss_hot, 249 ff_cold, 340 ff_hot uV rms | the same |
+| cdac_dnl (own, 10 samples) | <= 0.5 LSB | at most 0.043 LSB (ff) | the same |
+| plate_difference, cal_done, cal_done_25 (own, R2 and D1) | <= 50 uV; 3 of 3 at 20 and at 25 MS/s | plates 9.5 tt, 11.1 ss_cold, 7.2 ss_hot, 15.7 ff_cold, 12.4 ff_hot uV with full-scale samples; 3 of 3 done at both rates at every corner | the same |
+| pair_ready, pair_ready_1uv (the pair's own rows, D3) | <= 1.2 ns at 0.1 mV; <= 3.74 ns at 1 uV | not measured in the CI run (the pair bench timed out); 0.767 tt, 1.136 ss_cold, 0.631 ff_hot ns and 1.697 ns at 1 uV, held open while the loads are schematics (pending) | the pair bench of the same clone after the CI run (`signoff sim signoff/comppair.toml pair`, 2026-12-21, 52 CPU-minutes for the three corners) |
+| faults R1, R2, R3, R5, R6 (design review) | each must fail its row | R1 rounding_planted 0.75 steps at tt; R2 233139 uV at ss_cold with the plain short; R3 cdac_dnl 0.858 to 0.913 LSB at ff_hot; R5 6 of 8 codes wrong and R6 4 of 8 conversions done at ss_cold (25 MS/s, 8-conversion records): each beyond its row | the faults' runs in the CI run of 9d2fe9c; signoff's faults check judged none of them ("spec does not run without the fault either"), since the spec check ended in an error |
+| faults R4, R7 | must fail both_high_ss_cold, conversions_done_ff_cold | R4 both_high 0 ns at ss_cold; R7 8 of 8 done and 0 wrong at ff_cold: not caught, listed misses (pending) | the same |
 
 The crossed corners (sf, fs, ff at low supply, ss at high supply, transistors against passives) were
 run by hand outside CI with `signoff/crossed.toml`; what they showed is in the design notes (section
@@ -88,13 +91,15 @@ is not a sign-off.
 
 `make logic`, `make flow` and `make cosim` run the calibration logic's bench, its OpenROAD flow and
 the co-simulation alone; `make plots` draws the datasheet's curves from the last sign-off run.
+`make cosim-slow` runs the co-simulation at ss_hot and ss_cold, and `make offset-50` the offset bench
+with 50 samples at ff_hot: both are too long for CI, and their figures go into the design notes.
 
 ## Where things are
 
 `cells/` xschem leaf cells, `spice/` the SPICE levels (comparator pair, SAR, channel), `layout/` the
-comparator pair's Magic script (`make layout`; picture in `docs/comppair-layout.png`), `rtl/` the
+comparator pair's Magic script (`make layout`; picture in `doc/comppair-layout.png`), `rtl/` the
 calibration logic `dunsar_digital`, `tb/` its logic bench, `flow/` its OpenROAD flow, `benches/` the
 sign-off's decks and commands, `model/` Python (`metrics.py`, the model `dunsar_model.py`) with
 `tests/`, `signoff/` the configurations (`dunsar.toml` the channel, `comppair.toml` the drawn pair,
 `crossed.toml` the crossed corners, run by hand), the locked limits' copy, the faults and `pending`,
-`docs/` the datasheet, its plots and their generators, design notes and the review table.
+`doc/` the datasheet, its plots and their generators, design notes, the review table and the records of the attempts at trim_range (`doc/out-of-reach/`).

@@ -113,7 +113,7 @@ Runs named `bench, corner`; scratch decks under build/front (not committed).
   1.93 V at tt and at ss_cold. A W 0.5 pull-down gave 1.88 V at ss_cold but slowed the sampling edge
   and cost 16 dB of THD at ff_cold (-58.8 dBc): not kept.
 
-### Open: device_stress at ff (1.98 V), three attempts, not met
+### Open: device_stress at ff (1.98 V), not met
 - Symptom: `sampler, ff_cold` stress_v 2.0803 V, `sampler, ff_hot` 2.0827 V (limit 1.98). At ff_cold the
   largest is mnpk Vgs at 50.72 ns, during the supply ramp (vdd about 1.0 V while the bench's clk already
   swings to 1.98 V; yb at -0.10 V). After the ramp (scratch, 600 ns) the largest is 2.064 V: enr overshoots
@@ -132,10 +132,90 @@ Runs named `bench, corner`; scratch decks under build/front (not committed).
   but the longer delay chain overshoots: enb2 2.164 V (mi3 skewed, n W 0.5 L 0.3, light load). stress 2.164 V.
 - Attempt 3 (build/p4/r_a2): chain balanced (mi3n L 0.15, mi5 W 1 / 0.5): enb2 2.112 V, enr2 -0.093 V,
   pg 2.076 V. stress 2.112 V. Worse than the first cut.
-- Kept: the first cut (2.080 / 2.083 V at ff), restored exactly; attempt 3's generator and schematic are
-  scratch in build/p4/ (gen_bootsw_attempt3.py). THD was not run on attempts 1-3 (scratch, ff_cold only).
-- Left open: after yb is fixed, what remains is the Miller overshoot of every inverter output (tens of mV at
-  100 ps edges); at ff it can't be brought to zero, so the row is pending (lead).
+- Attempts 1 to 3 were not kept (the first cut was restored); attempt 3's generator and schematic are
+  scratch in build/p4/ (gen_bootsw_attempt3.py). THD was not run on them (scratch, ff_cold only).
+- Where the figure comes from, first cut (`signoff sim signoff/dunsar.toml sampler --corner C --out
+  build/st/base_C`, ff_hot in build/st/base_ffh; read with the `#` lines the bench now prints). Each row
+  names the largest pair of its cause and how far its two nets stand past a rail:
+
+| cause | pair | ff_cold | ff_hot |
+|---|---|---|---|
+| bench clk at 1.98 V while vdd is still 1.0 V (t 51 ns), yb below vss | mnpk vgs | 2.080 (yb -100 mV) | 2.031 (yb -51 mV) |
+| yb below vss at the rising en, enb2 above vdd | mny vgd | 2.062 (yb -42, enb2 +39 mV) | 2.083 (yb -70, enb2 +33 mV) |
+| yb below vss at the rising en | mnpk vgs | 2.030 (yb -50 mV) | 2.062 (yb -81 mV) |
+| enr above vdd at the falling en | mi2n vds | 2.064 (+84 mV) | 2.047 (+67 mV) |
+| md, enb above vdd | mi4n, mi1n vds | 2.044, 2.035 | 2.029, 2.030 |
+| q2 over q1 at the first edge after the ramp (pump not yet charged) | mq1 vgs | 1.950 | 2.020 |
+| main switch's gate over its channel | msw vgs | 1.736 | 1.761 |
+| gt over md at the sampling edge | mdis vds | 1.754 | 1.708 |
+
+- So the bootstrap proper stays inside the limit once its pump is charged (gt 0.88 vdd over the
+  channel), and the figure is set by nets pushed past a rail: yb (a bootstrap effect, up to 100 mV,
+  worst at ff_hot and in the ramp) and the inverter outputs enb, enr, enb2 and md at the clock edges
+  (Miller overshoot, up to 84 mV). The pump's first edge at full supply reaches 2.020 V at ff_hot.
+
+### device_stress, attempt 4: the bootstrap's share removed (kept)
+- Change (cells/dunsar_bootsw.sch): pg's inverter (mpp W 2, mnpk W 0.42) moves from en to md, so pg falls
+  only after md has precharged gt through mdis and min holds yb on the input; mi4p W 1 to 4 makes that
+  precharge about 0.1 ns; a new mpr (W 1, gate en) raises pg as soon as en falls, so mpx lets go of gt
+  at the sampling edge; mdis W 8 to 12; a diode mqc (W 2) from vdd holds q1 within a threshold of vdd
+  while the pump charges at power-up. The chain from en is no longer than before.
+- Figures (`signoff sim signoff/dunsar.toml sampler --corner C --out build/st/a4_C`), first cut in
+  brackets:
+
+| corner | stress_v (V) | largest pair | thd_dbc |
+|---|---|---|---|
+| ff_cold | 2.0585 (2.0803) | mi2n vds, enr +79 mV | -78.15 (-76.40) |
+| ff_hot | 2.0433 (2.0827) | mi2n vds, enr +63 mV | -79.89 (-73.71) |
+| tt | 1.8876 (1.9296) | mi2n vds, enr +88 mV | -84.37 (-78.43) |
+| ss_cold | 1.9447 (1.9286) | mdis vds | -88.31 (-87.26) |
+| ss_hot | 1.8728 (1.8938) | mdis vds | -81.24 (-83.50) |
+
+- yb now stays within 4 mV of vss at ff (24 mV at ss_cold, 89 mV before), nothing is left of the ramp
+  case, and the pump's first edge gives 1.962 V at ff_hot. The boost is higher because gt no longer
+  draws its first charge from cb: msw vgs 1.839 V at ff_cold, 1.854 V at ff_hot (about 0.93 vdd).
+  That raised mdis vds at ss_cold, hence mdis W 12.
+- What is left above 1.98 V at ff is the Miller overshoot of inverter outputs at the clock edges
+  (ff_cold): enr +79 mV, md +67, pg +58, enb2 +54 and -55, enb +49 mV.
+- `short` (scratch deck build/st/short/short.py, as the one below, on this cell): tau 0.043 ns tt,
+  0.052 ns ss_cold, 0.017 ns ff_cold; 50 uV reached 0.79, 1.01 and 0.49 ns after the edge (first cut on
+  the same deck 0.70, 0.86, 0.44 ns: the switch now closes after md's precharge); the plates' common mode
+  falls 5.9, 6.2 and 6.0 mV (first cut 10.4, 6.0, 11.7 mV). `signoff sim signoff/dunsar.toml calshort
+  --corner ff_cold --out build/st/a4_calshort_ff_cold`: plate_diff_uv 16.39 (17.72 in the CI run of
+  88bd783), cm_fire_min_v 0.863, cm_fire_max_v 0.8642 V (0.8606 V in the offset bench's table).
+- Crossed corners at 1.98 V (`signoff sim signoff/crossed.toml sampler --corner C --out build/st/a4x_C`),
+  first cut in brackets (section Crossed corners): fs_hv_cold 2.141 (2.267), ss_hv_cold 2.118 (2.215),
+  sf_hv_cold 2.059 (2.076), sf_hv_hot 2.079 (2.095), fs_hv_hot 2.062 (2.085), ff_rchigh 2.056 (2.123) V.
+  Besides the inverter overshoot, what is left there is the pump's first edges after the 100 ns ramp:
+  mchg vgs 2.141 and 2.118 V (q1 boosted while xt is still at 1.4 V), mq1 vgs 2.079 V at sf_hv_hot.
+- Still missed at ff: 2.0585 V at ff_cold, 2.0433 V at ff_hot.
+
+### device_stress: the inverter overshoot does not reach zero
+- Scratch deck build/st/inv/inv.py (ff_cold, an inverter chain from an ideal 0 to 1.98 V edge of 100 ps):
+  the first inverter (W 2/1) overshoots vdd by 65 mV unloaded, 54 mV with 5 fF, 33 mV with 20 fF and
+  19 mV with 50 fF on its output; the second, driven by the first, by 95, 63, 30 and 14 mV. Width hardly
+  changes it (W 1/1 to 8/4: 59 to 71 mV on the first).
+- With the limit equal to vdd at ff, an inverter output that drives an NMOS gate or sits on an NMOS
+  drain exceeds 1.98 V at a clock edge for every size and load tried. Load shrinks the overshoot but
+  does not remove it, and loading the chain to about 20 mV would slow the sampling edge. The row needs
+  a decision on how it treats the clock-edge overshoot of logic nets at ff. It is not a bootstrap matter.
+
+### device_stress: scratch variants before attempt 4
+- build/st/h.py runs the sampler deck on a generated cell, 600 ns (stress) or the whole record (THD);
+  ff_cold unless named.
+- mny W 24 instead of the sequencing: yb -17 mV after the ramp, but 2.125 V in the ramp.
+- pg's inverter on md, without mpr (mpp W 0.5 or 2, mi4p W 2 or 4): yb -2 to -14 mV, stress 2.058 to
+  2.071 V, THD -67 to -71 dBc. mpx stayed on through the sampling edge, so gt fell together with xt.
+  With mi4p W 1 gt was not precharged in time: yb -112 mV, 2.091 V.
+- mny W 4 (a smaller gate kick on yb): enb2, less loaded, overshot to 2.069 V; yb -56 mV. mi3n L 0.5
+  (yb let go later): enb2 -97 mV, 2.090 V.
+- pg's inverter on enr: THD -80.3 dBc, but enr's edge kicked pg to 2.103 V.
+- a second pull-up of pg on enr (W 2 or 1): pg 2.136 or 2.071 V.
+- the pull-up mpr on en, W 0.5 or 1: THD -68.3 or -83.3 dBc; with W 1 and mdis W 8, mdis vds 1.977 V
+  at ss_cold.
+- mdis W 12 or 16: 1.945 or 1.914 V at ss_cold, THD at ff_cold -77.6 or -71.4 dBc, yb at ss_cold -16 or
+  -39 mV. W 12 kept.
+- mqc W 0.42, 1 or 2: q2 over q1 at the first full-supply edge 2.010, 1.992 or 1.962 V (ff_hot). W 2 kept.
 
 ### `short` use of dunsar_bootsw: settling between the top plates (design review R2)
 - Scratch deck build/p4/short/short_body.sp: dunsar_bootsw (first cut) between two 1.6 pF plates set to
@@ -372,7 +452,7 @@ Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitc
 The pair is drawn by a Magic script with the kit's device generators: rows of devices, B the mirror of
 A about the pair's axis, straight buses and tracks; the script refuses to build where two nets would
 meet in a shared channel. Input pairs M1/M2 as two 5/0.2 halves each, A B B A between 5/0.2 dummies
-(gate, source and drain on vss); tail two 4/0.15; in each varactor row a bit's units are the fingers
+(gate, source and drain on vss); tail two 4/0.15 (two 6/0.15 since the redraw for regeneration); in each varactor row a bit's units are the fingers
 of one device (nf 8, 4, 2, 1) on a poly bar; rows P P N N N N P P, so the xp and xn units of each bit
 share one centroid. In the input pair's gate channel each plate bus lies between vss buses (vss, inp,
 vss, inn, vss, then the clock), the plates' riser on the axis (inp metal3, inn metal4 above it) has vss
@@ -483,6 +563,7 @@ the row gives 1.389 ns at ss_cold: see "Comparator and pair benches measured at 
 - Cost: comparator about 1.4 CPU-minutes a corner (0.4 before), pair 3 to 4.5 (0.75 before).
 - Not yet attempted: pair_ready at ss_cold (pending). The conversion rows, which judge the channel's
   real residues, are met; the crossed corners' ready times were measured with the old bench.
+- Met since by the redrawn latch: see "Regeneration at ss_cold" below.
 
 ### Figures before and after extraction (the final pair: plate shields, SR stage 5.04/2.52)
 The same benches on the pair's schematic (`signoff sim ... --schematic`, build/sch in a clean work
@@ -514,6 +595,113 @@ uses the drawn pair's common-mode table for both.
   pair's leaves a second time and ngspice loses the sub-circuit after the repeated definition (run
   folder build/sch/conv: "unknown subckt ... dunsar_nand2"; the same as in the section on the pair as
   a schematic leaf), so there is no schematic figure for this pair.
+
+### Two half-step units: biasn and biasp (architecture, background offset tracking)
+Each comparator now has two equal half-step units, each with its own unit inverter: biasn (the former
+cal unit on xn, trip point half a step lower) and biasp (the former always-off dummy on xp, made
+switchable, trip point half a step higher). The pair's port cal became biasn_a, biasp_a, biasn_b and
+biasp_b. In the drawn pair the biasp unit keeps the dummy's place in varactor row V7 and its inverter
+takes the free slot 15 of driver row D8, beside the biasn inverter; both lines run on their own
+tracks to the bottom edge like the trim lines. A and B stay mirrored and xp and xn keep the same
+devices and wiring.
+
+### The pair bench with the channel's loads
+The 2 fF and 5 fF stand-ins are replaced by the leaf cells that dunsar_sar hangs on the pair: five bit
+cells on a_p/a_n, four on b_p/b_n, and one delay unit and one NAND2 input on each ready. Of each
+comparator's cells two are armed and hold the transient's first decision, one is armed and cleared
+while the other comparator evaluates (it takes every decision), and the rest are not armed. Both
+half-step units are out, as in conversion. On the pair as it was (merged extraction, scratch copy of
+the new bench, ss_cold) this gives 1.413 ns at 0.1 mV and 2.407 ns at 1 uV, against 1.389 ns at
+0.1 mV with the stand-ins (CI run of 370c8a7).
+
+The bench (signoff/comppair.toml) now simulates the merged extraction, as the channel's benches do.
+With nine bit cells on the rails Magic's unmerged extraction took about 90 s a transient at ss_cold
+(a run stopped after three transients) and would have needed about 30 minutes a corner.
+
+### Limit of the 1 uV row (pair_ready_1uv)
+At 25 MS/s the sequencer has 27.5 ns after the sampling edge for nine decisions. On the pair as it was,
+the conversion bench's nine decisions end at 25.17 ns at ss_cold, which leaves 2.33 ns of slack. A
+single decision that comes 1 uV from the trip point instead of about 0.1 mV may therefore take its
+normal 0.1 mV time plus that slack. The 0.1 mV time of the same pair with the channel's loads is
+1.413 ns (above), so the limit is 1.413 + 27.5 - 25.17 = 3.74 ns. A faster pair shortens the other
+decisions too, so the figure stays on the safe side while the calibration timing is unchanged.
+It must be revised when the first fire's wait or the ready delays change.
+
+### Regeneration at ss_cold (design review D3): pair_ready met
+- Symptom: clock to ready at ss_cold with the channel's loads 1.413 ns at 0.1 mV and 2.407 ns at
+  1 uV (above). At 1 uV the integration nodes are fully down (xp 2.7 mV, tail 0.5 mV, 1.5 ns after the
+  edge) and the latch sits as two cross-coupled inverters at 0.675 V. That is just above the latch
+  NMOS threshold at 1.62 V and -40 C, so both devices carry little current and the loop regenerates
+  slowly.
+- What-ifs (comparator A alone, merged extraction of the old layout with the devices resized, the
+  channel's loads, ss_cold, scratch decks in build/scratch; clock to ready at trip + 0.1 mV / 1 uV):
+
+| change | 0.1 mV, ns | 1 uV, ns |
+|---|---|---|
+| as drawn | 1.414 | 2.374 |
+| latch NMOS 6 um | 1.479 | 2.427 |
+| latch PMOS 3 um | 1.440 | 2.373 |
+| latch NMOS low Vt (nfet_01v8_lvt 3/0.15) | 1.244 | 1.664 |
+| low Vt, tail 12 | 1.171 | 1.693 |
+| low Vt, latch PMOS 1.5 um | 1.236 | 1.670 |
+| low Vt, tail 12, ready inverters 1.5 times wider | 1.167 | 1.690 |
+| low Vt, tail 16 | 1.135 | 1.698 |
+| low Vt, tail 12, fixed caps removed (kept) | 1.146 | 1.727 |
+| low Vt, tail 16, fixed caps removed | 1.114 | 1.692 |
+| kept, with reset PMOS 1.0 and latch PMOS 1.5 um | 1.135 | 1.726 |
+
+- Fix: latch NMOS M3/M4 low-Vt (3/0.15), tail 12/0.15 (2 x 6/0.15 drawn), fixed MOS caps MCP/MCN
+  removed. A wider device only adds load on la/lb and xp/xn. The low-Vt pair lowers the latch's
+  metastable level and gives both devices overdrive there. The tail and the removed caps shorten
+  integration. Tail 16 was not taken: 32 ps for a third more current and a larger trim step. The
+  smaller reset and latch PMOS gave 11 ps and were not taken.
+- Offset cost (what-if, tt): a 10 mV source in M3's gate moves A's trip point by 0.93 mV as drawn and
+  by 1.10 mV with the kept changes, so the latch pair's Vt mismatch reaches the input at 0.11. The
+  low-Vt device's Vt mismatch is 5.46 against 3.36 mV um, so its share of the untrimmed offset sigma
+  grows from 0.66 to 1.3 mV; with the 4.9 mV seen on the schematic pair that gives about 5.0 mV
+  (R8: 6 mV).
+- Result on the redrawn pair (`signoff run -j 2 signoff/comppair.toml`, merged extraction,
+  build/signoff/comppair, SIGNOFF OPEN for the loads' missing layout only): t_ready_ns tt 0.767,
+  ss_cold 1.136 (max 1.2), ff_hot 0.631 ns; t_ready_1uv_ns tt 0.921, ss_cold 1.697 (max 3.74), ff_hot
+  0.750 ns; A's trip point with both half-step units out 1.81 tt, 1.47 ss_cold, 2.00 ff_hot mV. DRC
+  (KLayout and Magic) and LVS clean, area 6740.2 um2.
+
+### Redraw: the integration nodes' balance after the biasp unit (DRC and LVS clean)
+- Symptom: first redraw, xp carried 22.98 fF of wiring and xn 21.35 fF, 1.63 fF apart against 1.01 fF
+  before; the drawn pair's trip point at tt rose from about 1.6 to 2.1 mV.
+- Cause: the script gives each net the free track column nearest its pins, in name order. The new
+  line A.cbp sorted ahead of the trim lines and took tb0's column, and eight trim-line tracks moved
+  one or more columns; tc3's track then ran beside xp's.
+- Fix: A.cbp and the half-step ports take their columns after every other net, so the other tracks
+  keep their old columns (compared track by track against the script before the change). Result
+  (`make layout`, merged extraction): xp 22.64, xn 21.51 fF, 1.13 fF apart; A and B extract alike;
+  A's trip point at ss_cold with both half-step units out 1.47 mV against 2.10 mV before the fix.
+
+### The pair's extraction in signoff/comppair.toml
+- Symptom: with `extracted` set to the merged netlist, `signoff extract` in layout/layout.mk handed
+  back that netlist instead of Magic's extraction, and merge_parallel refused its merged lines.
+- Fix: the path is the configuration's variable pair_extracted, which layout.mk empties
+  (`signoff extract -D pair_extracted= ...`), so Magic extracts and the merge reads its output.
+
+### The loads have no layout, so the pair's rows are held to the loads' schematic
+The bit cells, delay unit and NAND2 in the pair bench are leaves without layout, so `signoff run
+signoff/comppair.toml` reports pair_ready and pair_ready_1uv as met on the schematic and not as met
+(build/signoff/comppair: 1.136 and 1.697 ns at ss_cold). Both rows stand in signoff/pending until
+those cells are drawn.
+
+### Checks of the redrawn comparator (signoff sim, before the track-order fix above)
+- Half-step units (comparator A, tt, scratch bisection on the merged extraction): trip point 2.649 mV
+  with both units out, 2.154 mV with biasn (-0.495 mV) and 3.129 mV with biasp (+0.480 mV).
+- comparator: both_high_ns 0 at tt and ss_cold, the lower output's peak 0.210 V (tt) and 0.040 V
+  (ss_cold); t_ready_100uv_ns 0.765 tt, 1.133 ss_cold (its own 4 fF and 8 fF loads). Rerun at ss_cold
+  after the fix: both_high_ns 0, peak 0.041 V, t_ready_100uv_ns 1.133; at tt both_high_ns 0 with
+  the lower output's peak at 0.447 V (0.21 to 0.28 V before). The low-Vt latch settles lower when
+  undecided, so the SR stage's PMOS conduct more and both outputs rise part way before it resolves.
+  The peak stays well below the ready NOR2's trip point. The other corners were not rerun.
+- trim: step_mv 1.200 ff_hot, 0.692 ss_cold (max 1.6; 1.044 and 0.565 before); range_mv 37.0 and
+  21.1 (16.8 to 32.1 before). The step grew with the tail's overdrive and the removed caps.
+- offset (ss_cold, 2 samples): residual_mv 0.127 and 0.213, before_mv 2.72 and 8.28, drift_mv 1.36 and
+  2.45, noise 229 uV rms.
 
 ## Offset, trim and comparator benches on the pair (design review L1 to L3, L6)
 
@@ -708,25 +896,124 @@ transistors with low res and cap at 1.62 V, -40 C (ss_rclow). The conversion run
 ## Calibration logic and its flow (rtl/dunsar_digital.sv; benches logic, flow)
 
 ### What was built
-`dunsar_digital`: a two-flop reset synchroniser; on the falling clk it captures the conversion that
-ended at the last rising edge (A's and B's vote counts, B's decision 8, done, the weighted code); on
-the rising clk a one-hot trial bit walks the trims MSB first: one conversion discarded after every
-change, then three conversions with done counted (five on the last two bits), majorities A >= 8 of
-15 and B >= 6 of 11, then A >= 13 of 25 and B >= 10 of 19 (B's decision 8 of the last counted
-conversion dropped); recal restarts the search; code_valid = done and not cal during that
-conversion. 225 cells and 52 flip-flops after synthesis (2482 um2); 86.2 x 86.2 um routed.
-The logic bench (tb/, Icarus): a behavioural channel (ideal redundant SAR, trip point vos0 + step
-(code - 31.5) lowered by step/2 in cal, seeded Gaussian noise a decision, conversions cut at random
-without done), 113 cases: steps 0.57 to 1.6 mV, offsets from zero to beyond the reach with both signs
-and A and B different, 0.4 mV noise at the rounding boundaries, 10 % and 30 % cut conversions, reset
-and recal in the middle of a search, recal after a +-4 mV drift, 60 seeded random cases. Checks: each
-residual within step/2 + 1.5 sigma (a code at 0 or 63 beyond reach is flagged, not failed), every
-search decision against a reference of the last counted votes, cal_done within 8 us, changes on the
-rising edge only, the decoder's weight sum, codes within 0.5 LSB + residual + 4 sigma of the held input,
-code_valid exact. Scratch mutations in copies outside the project (no discard, B counting its 12th
-vote, flipped polarity, code_valid from cal_done, weight 128 for 120, three conversions on the last
-bits, B's threshold 5, done ignored, code_valid without done, a swapped vote bit) each made the bench
-fail (2 to 7111 failures).
+`dunsar_digital` has a two-flop reset synchroniser. On the falling clk it captures the conversion that
+ended at the last rising edge (the votes, done, the weighted code). A conversion in cal makes
+decisions 1 to 5 (section "Calibration conversions"): A votes with decisions 1, 3 and 5, B with 2
+and 4. On the rising clk a one-hot trial bit walks the trims MSB first. One conversion is discarded
+after every change, then six conversions with done are counted (ten on the last two bits), with
+majorities A >= 9 of 17 and B >= 6 of 11, then A >= 15 of 29 and B >= 10 of 19 (the last vote of
+each comparator in the last counted conversion is dropped so that the counts are odd). The rounding step and the time-out below
+follow. `recal` restarts the search, and code_valid is done and not cal during that conversion.
+
+| port | direction | meaning |
+|---|---|---|
+| clk, rst_n, recal | in | clock, asynchronous reset, recalibration request |
+| d[8:0], done | in | the channel's output register |
+| cal | out | calibration: CDAC in reset, top plates shorted |
+| biasn | out | half-step unit on xn of both comparators (trip point half a step lower) |
+| biasp | out | half-step unit on xp of both comparators (trip point half a step higher) |
+| trim_a[5:0], trim_b[5:0] | out | trim codes |
+| cal_done | out | conversion released |
+| code[7:0], code_valid | out | decoded code |
+
+`biasn` is 1 during the six bits and the rounding step's upper phase, `biasp` during its lower phase,
+and both are 0 after `cal_done`. All of them change only on the rising clk.
+
+The search takes 62 conversions (50 for the bits, 12 for the rounding step), 3.1 us at 20 MS/s plus
+two periods of synchronisation. On the logic bench the mean from reset release to `cal_done` is
+3.176 us over the 114 cases without cuts or events, and 4.216 us at worst with up to 30 % of the
+conversions cut at random (`signoff sim signoff/dunsar.toml logic`, build/logic5). With nine votes a
+conversion, before the calibration conversion was cut to five decisions, the same bench gave 2.076
+and 2.656 us.
+
+### Rounding step at the major carry (review D4)
+The six bits under `biasn` end at a code c with V(c) - h < 0 <= V(c+1) - h (h is half a nominal step),
+which is the nearest code to zero only where the step is nominal. Both comparators then run two
+phases in parallel, each with one discarded and five counted conversions: c+1 under `biasn` and c
+under `biasp`. The ones of both phases are pooled (A 30 votes, B 20, every vote counted here
+because ties have a rule), and the trim moves to c+1 when the ones are more than half, else it stays
+at c. A tie keeps c and c = 63 keeps 63. The expected excess of ones over half is
+Phi((a - h)/sigma) - Phi((b - h)/sigma) of the votes, with a = -V(c) and b = V(c+1), which is positive
+exactly when c+1 is nearer zero.
+
+Note that with noise-free votes the step always keeps c, because the search has already found
+V(c+1) >= h, so the noise-free residual is that of the plain search. The step earns its place where
+the search's last boundary lies within the noise, which is the review's case: with Vos(31) = -1.2 mV,
+Vos(32) = +0.43 mV and a step of 0.88 mV the trial of 32 votes about half ones and the search ends at 31
+about half the time. The rounding step then moves to 32, and the bench's vote statistics give the
+rule's ending at 31 a probability of 6e-8 for A.
+
+The step corrects a search that ended one code low, not one that ended one code high. Where the
+carry is short (0.5 nominal steps) and Vos(c+1) lies at the half step, the search can keep c+1 by
+noise although c is nearer zero, and the step cannot go back. The residual then stays within h plus
+the noise's share, under 1.2 mV at every step the bench runs. This is a limit of the rule, and the
+bench lists it (figures below). A symmetric step that also compared c-1
+with c would remove this limit at the cost of another 12 conversions. It is not built.
+
+### Time-out of a count (review D1)
+While a bit or a rounding phase is counted, eight conversions in a row without done restart it. One
+conversion is then discarded and the counts are cleared. Eight is chosen because random cuts almost never
+reach it (0.3^8, 7e-5 a conversion at 30 % cut, and none of the bench's random-cut cases restarted),
+while a restart costs 0.45 to 0.95 us, little against the 8 us limit. The restart shows in `cal_time`. A
+channel whose every conversion is cut never calibrates, and the time-out makes sure that the search
+resumes from a clean count once conversions finish again.
+
+### Logic bench
+The behavioural channel (tb/dunsar_channel_model.sv) takes a trim table per comparator rather than a
+line. Each bit's weight is the sum of its 2^i unit caps, each unit 1 + N(0, sigma_u) nominal steps,
+and a case can set bit 5 so that the step from 31 to 32 is a given number of nominal steps. The two
+half-step units are +-h with their own mismatch, and `biasn` and `biasp` switch them. Every decision
+has its own seeded Gaussian noise. Conversions can be cut at random, or over a span of time in a
+pattern of so many cut and so many done.
+
+The reference in the testbench follows the design conversion by conversion. It knows which
+conversion is discarded after each change and each time-out, counts the votes of the others, and
+expects every trim, `cal`, `cal_done`, `biasn` and `biasp` at every rising edge.
+
+After each search the residual of each comparator is checked against the code nearest zero in its
+table. It passes when |Vos(final)| <= |Vos(nearest)| + 1.5 sigma. A miss is listed as a limit of the
+rule, and not counted as a failure, only when the rule itself gives that code with a probability of
+at least 1e-4, computed by the bench from the binomial vote statistics of the search and the
+rounding step. Every other miss is a failure. Beside each residual the bench prints whether it is
+within 1.2 mV.
+
+The 229 cases contain the 113 earlier cases on uniform trims, the review's case with and without
+noise, carries of 1.5 and 0.5 nominal steps with Vos(32) at the half step (steps 0.57 to 1.6 mV),
+a sweep of zero across the carry at four steps and both carries, 40 seeded random trims with 0 to 3 %
+unit mismatch and carries of 0.5 to 1.5, and six cases with conversions cut over a span. Those six
+are every conversion cut from reset release to 3 us and to 10 us, over a span in the bits and in the
+rounding step, seven cut and one done (which must never time out) and eight cut and three done
+(which times out every time). Their calibration times are printed on their own lines and are not
+part of `cal_time_us`, because the span is set by the case. In the last run they took 5.023 and
+12.028 us with 6 and 22 restarts, and `cal_done` came 2.023 and 2.028 us after conversions resumed.
+
+Figures of the last run, with five decisions a calibration conversion (`signoff sim
+signoff/dunsar.toml logic`, build/logic5): failures 0, one listed limit of the rule (case 127 A: code
+32 leaves 0.800 mV where code 31 leaves 0.000 mV, and the rule gives code 32 with a probability of
+0.5), 2247 decisions and 16028 valid codes checked, the worst residual 0.800 mV beyond the nearest
+code's, no residual in reach above 1.2 mV (case 180 A, a carry of 1.5 at a 1.6 mV step, ends at
+1.200 mV, where codes 31 and 32 lie at -1.200 and +1.200 mV). The cut-span cases took 6.123 and
+13.128 us with 6 and 22 restarts, `cal_done` 3.123 and 3.128 us after conversions resumed. With nine
+votes a conversion the listed limit was case 158 B (0.660 mV where 0.060 mV was reachable).
+
+Scratch mutations of a copy of the RTL in build/scratch each made the bench fail: no time-out (61
+failures), time-out after four (116), misses not cleared by a done conversion (62), counts kept at a
+restart (2), no discard at a restart (12), a rounding step that never moves A (21), moving on a tie (9),
+B's pooled threshold 19 (9), the lower phase under `biasn` (20326), the upper phase's votes dropped
+(21), B's decision 8 dropped in the rounding step (4), no guard at code 63 (40), `biasp` left on after
+`cal_done` (17078), three conversions a rounding phase (4699), the lower phase at c+1 (722). With the
+rounding step disabled the residual check alone fails nine comparators of the review-like cases.
+
+### Residual taken from the reference (logic, a bench error)
+Symptom: with the rounding step disabled in a scratch copy, the bench failed only through the
+reference's trim comparison and no residual check failed. Cause: the residual was computed from the
+reference's final code, which follows the rule whatever the design does. Fix: the residual is taken
+from the design's trims at the edge of `cal_done`.
+
+### Empty notes on the cut-span cases (logic, a bench error)
+Symptom: the case lines of the cut-span cases lacked their note on restarts. Cause: Icarus 13 returns
+an empty string from a conditional expression whose one branch is `$sformatf`. Fix: the note is built
+in an if statement.
 
 ### Vote count cast (logic, lint)
 Symptom: Verilator -Wall, WIDTHEXPAND on `5'(vote_b8 & ~last_conv)`. Cause: the cast widened
@@ -750,6 +1037,13 @@ times the routed design with OpenRCX parasitics, one corner loaded at a time, an
 router's DRC markers and the KLayout deck's on 6_final.gds. First run (signoff sim, 2026-12-20):
 setup slack 5.359 ns (slow), hold slack 0.162 ns (fast), 0 DRC markers; 1.6 minutes, 2.2 CPU-minutes.
 Open: both corners are timed with the one nominal parasitic extraction, not min and max RC.
+
+With the rounding step, the time-out and the two bias outputs (constrained as the trims, each
+loaded with 40 fF because it switches a unit in both comparators) the design has 413 cells and 71
+flip-flops after synthesis (4213 um2), 111.7 x 111.7 um routed. Setup slack 5.246 ns (slow), hold
+slack 0.107 ns (fast), 0 DRC markers; 3.8 minutes on a loaded machine, 5.2 CPU-minutes
+(`signoff sim signoff/dunsar.toml flow`, build/signoff/dunsar.sim.flow). Nothing in flow/ needed a
+change beyond the SDC's new ports.
 
 ## Model (model/dunsar_model.py; benches model, tone)
 
@@ -978,3 +1272,437 @@ three, model two, so their CPU time is up to that many times their figure):
   corner. Where time runs short, R5 can move to cdac_dnl, which also catches it at ss_cold (0.73 to
   1.25 LSB in runs on a patched copy) in about a quarter of the time; not done, since code_errors is
   the review's own test for R5.
+
+## Calibration conversions (design review D1)
+
+### A calibration conversion did not fit the period at ss_hot and ss_cold
+- Symptom: the channel in cal with both trims at 29, the code the search ends on at ss_hot and ss_cold
+  (trip points 0.26 to 0.48 mV below zero with biasn on), nominal devices, a full-scale tone applied
+  (scratch decks build/d1/base_*, `signoff sim` through a scratch configuration, default tolerances).
+  ss_hot, 20 MS/s: first fire at 5.77 ns, the ninth at 37.0 ns, decision 9 not made by the rising clk in
+  every conversion after the warm-up. ss_cold, 20 MS/s: decision 9 at 37.36 to 37.41 ns against the
+  rising clk at 37.5 ns. At 25 MS/s only six decisions were made at either corner.
+- Cause: every decision in cal is a vote near the trip point (1.3 to 1.5 ns from fire to ready), the
+  first fire waits twelve delay units and each fire after a decision four (the two-unit hold-back of
+  the ready in cal and the two-unit fire delay), so a decision cycle takes 3.8 to 3.9 ns at ss.
+- What the waits buy: the plates' difference at the fires (own row plate_difference, at most 50 uV).
+  With the hold-back removed (two units between fires, build/d1/Y*) the fires at ss_hot read a steady
+  -20 to -54 uV, against -1 to -5 uV with four units: the comparator that has just decided is still
+  resetting, and its integration nodes, loaded unequally by the trim (29 units against 34), pull the
+  plates apart while the short holds them. A first fire after eight or five units instead of twelve
+  left up to 72 and 715 uV at ss_hot. The delay unit is three times slower at ss_hot than at ff_cold,
+  so no count of units serves both ends: nine decisions with these waits need about 31 ns at ss_hot,
+  more than the 27.5 ns that 25 MS/s leaves.
+- Fix (spice/dunsar_sar.spice): a conversion in cal makes five decisions. Bit cells 6 to 9 are held
+  cleared while cal is 1 (clr6 = clr or cal) and the register's done follows decision 5 in cal
+  (decision 9 out of cal, two NAND gates behind d[0], so a captured done never comes with an
+  undecided d[0]). The waits are unchanged, so the plates stay as clean as before. Each conversion in
+  cal gives A three votes (decisions 1, 3, 5) and B two (2, 4); dunsar_digital counts them so.
+- After (build/d1/n5_*, same decks): decision 5 at 23.1 ns at ss_cold and 24.1 ns at ss_hot after the
+  sampling edge, against 27.5 ns at 25 MS/s and 37.5 ns at 20 MS/s; every conversion after the
+  warm-up done; the plates within 3.5 to 24 uV at the fires.
+
+## Merged extraction of the pair (design review D2)
+
+### Merged devices carried one finger's mismatch
+- Symptom (review D2): in the offset logs of the CI run of 370c8a7, Vos(32) - Vos(31) read -1.26 to
+  +3.23 mV at ss_cold, 9 of 20 comparators non-monotonic at the trim's major carry.
+- Cause: layout/merge_parallel.py wrote `m=N` alone. The kit draws one mismatch sample per instance,
+  scaled by 1/sqrt(l w mult), so N merged fingers moved together with the sigma of one finger.
+- Fix: `mult=N` beside `m=N` on every merged device.
+- Check (build/d2/dc/dc.sp, ngspice alone, the ss_cold header of the offset bench's sample 10, 40
+  instances each, drain current at Vgs = Vds = 0.9 V): 32 separate 0.42/0.15 fingers spread by
+  13.3 % rms, one device with `mult=32 m=32` by 13.8 %, one with `m=32` alone by 101 %.
+- The same seed does not draw the same sample in the merged and the unmerged netlist: ngspice draws
+  per instance in netlist order, and the unmerged extraction has 832 transistors against 139, so the
+  offset bench's samples differ one by one. `signoff sim signoff/dunsar.toml offset --corner ss_cold
+  --samples 10` on the pair as it stood after the fix, once on the merged extraction and once with
+  Magic's unmerged extraction put in its place (two clean trees of that commit, build/d2/merged and
+  build/d2/unmerged): sample 1 ends at codes A 29, B 21 merged and A 31, B 14 unmerged. Over the 20
+  comparators of each run:
+
+| figure, ss_cold, 10 samples | merged (m and mult) | unmerged | merged with m alone (CI run of 370c8a7) |
+|---|---|---|---|
+| offset before trim, rms / largest, mV | 5.58 / 9.51 | 4.86 / 10.10 | largest 14.0 |
+| Vos(32) - Vos(31), mV | 0.22 to 1.07, none negative | 0.08 to 0.88, none negative | -1.26 to +3.23, 9 of 20 negative |
+| residual, largest, mV | 0.586 | 0.430 | 0.570 |
+| drift to 100 C, largest, mV | 4.97 | 3.58 | 6.63 |
+
+  The rms offsets differ by 15 %, inside the spread of a 20-comparator estimate (about 16 %).
+
+## The offset bench on the search with its last decision (design review D4, R1)
+
+### What changed
+- The search moved into benches/offsetlib.py (`search`), which the `offset` bench runs with noise
+  and `calshort` runs without: six bits under biasn, then the last decision between c + 1 under
+  biasn and c under biasp, the votes pooled, as dunsar_digital does.
+- The bench now also prints `rounding_steps`: with both half-step units off and no noise, at the
+  search's common mode, |Vos(code)| / (|Vos(code)| + |Vos(neighbour across zero)|), the larger of A
+  and B. A search that ends at the code nearest zero gives at most 0.5; a truncating search gives
+  anything up to 1. Own row `residual_rounding`, fault R1 (the half-step unit on xn removed) aimed
+  at it.
+- The row's limit is 0.85. The rule corrects a search that ended one code low, not one that ended
+  one code high (design notes, rounding step at the major carry). The last bit's vote then decides
+  by noise when V(c + 1) - h lies within about 0.6 sigma of zero, which gives up to
+  0.5 + 0.6 sigma / step: 0.69 at tt (sigma 0.27 mV, step 0.84 mV), 0.70 at ss_cold, 0.65 at ff_hot.
+  The sign-off of 2026-12-21, stopped before its end (build/signoff/dunsar, 50 samples over five corners), gave at
+  most 0.700 at tt, from a search that ended at 33 with Vos(33) = +0.6 mV and Vos(32) = -0.25 mV. A
+  truncating search spreads evenly over 0 to 1, so over 100 comparators one lies above 0.85 with a
+  probability of 1 - 0.85^100.
+
+### residual_offset above 1.2 mV at ff: the common-mode table was stale
+- Symptom (sign-off of the specification rows of 2026-12-21, stopped before its end, build/signoff/dunsar): residual_offset
+  1.227 mV at ff_cold and 1.363 mV at ff_hot (sample 2, comparator B: code 15, 16.8 mV before trim,
+  -1.11 and -1.36 mV at the two conversion common modes), met at the other corners (at most 0.76 mV).
+- Cause: two changes met. The bootstrap switch's attempt 4 (device stress) raised the plates' common
+  mode in calibration by 2 to 6 mV and lowered it in conversion by about 1 to 3 mV, so the offset
+  bench searched 5.6 mV too low at ff_hot and read the residual up to 3.5 mV too high: 14 to 20 mV
+  apart instead of 5.5 to 10.5. And the low-Vt latch pair raised the largest untrimmed offset from
+  14.0 to 16.8 mV; a trim far from mid-code moves by about 0.04 to 0.05 mV a millivolt of common mode.
+- Fix: the table (benches/cmtable.py) set from calshort and conversion at every corner on the new
+  circuits (signoff sim, 2026-12-21). Now the cm_table rows keep it from going stale again.
+- After (offset at ff_hot and ff_cold, 10 samples each, signoff sim with the table as committed):
+  ff_hot at most 0.578 mV (sample 2 now ends at code 16, 0.04 and -0.17 mV); ff_cold at most
+  0.793 mV (sample 7, comparator B, code 44). At ff_cold the conversion's common mode fell from
+  0.871 to 0.877 V to 0.8629 to 0.8682 V, close to calibration's 0.8632 V.
+
+### Cost of the sign-off for this change: the CI run timed out
+- Symptom (the landing CI run of 0e679bf): the spec check took 4948 s, the co-simulation at tt had not
+  finished after its 60 minutes, and the run reached CI's time limit during the faults.
+- Cause: the benches this change touched grew three- to sixfold. Each run alone at tt on this
+  machine (8 cores, other runs beside it, `time` of `signoff sim`), CPU-minutes:
+
+| bench at tt | CPU-minutes | against the CI run of 370c8a7 |
+|---|---|---|
+| conversion, 25 MS/s (36 periods) | 13.6 | 10.5 (wall) |
+| calshort, one rate (the search, then 6 periods at reltol 1e-5) | 1.8 + 16 | 4.6 |
+| cosim, 106 periods | about 57 (stopped at 20; 0.54 minutes a period) | 16.9 for 68 periods |
+| model (conversion 20 periods, beside it the sampler fit 68 periods) | 19.6 | 7.9 (wall) |
+| offset, a sample | 2.5 | 0.7 |
+| trim | 5.1 | 3.2 |
+| comparator | 5.1 | 1.2 |
+| sampler | 2.1 | 1.0 |
+
+  The offset bench now votes as often as the logic counts (A 17 and 29, B 11 and 19 a bit); calshort
+  runs twice a corner, with decisions at the trip point under reltol 1e-5; the co-simulation holds
+  the 62 conversions of the five-decision calibration; and the redrawn pair's low-Vt latch
+  regenerates near its trip point in more steps. A channel period costs about 50 ms of device
+  evaluation at each of 5.4 Newton iterations a time point (about 1300 transistors, mostly the
+  SAR), and nearly every time point sits at the 100 ps step limit.
+- Fix, none of it in a circuit:
+  - bypass (`.option bypass=1`) in the channel benches (conversion, tone, cosim, the model's
+    conversion): a device whose terminal voltages moved less than the tolerances keeps its last
+    evaluation. Checked below; 18 to 21 % faster.
+  - calshort: one record a corner, 3 warm-up periods and 3 conversions at 20 MS/s, then 3 at 25 MS/s
+    (rows cal_done and cal_done_25 read done_count and done_count_25 of the same run); reltol 1e-4
+    with vntol and abstol at their defaults (checked below); the trims found by the search without
+    noise, one vote a trial, since without noise every vote of a trial is the same decision (the same
+    codes, A 30 and B 30, at every corner; 20 s in place of 1.8 minutes).
+  - cosim: one known-offset run (both trims at 32, a 2 mV ramp over 20 conversions) in place of two
+    at 31 and 32 with 1 mV; NCAL 67 periods in place of 72 (the calibration's 62 conversions end
+    3.18 us after reset release, so 2.5 periods are left, and a calibration that restarts a bit after
+    a time-out fails the bench); after release a 12-conversion ramp over +-2.75 mV (0.5 mV a
+    conversion, as before) and 4 tone conversions in place of 24 and 8. 85 periods in place of 106.
+  - model: the sampler fit on 32 held samples (M = 15) in place of 64.
+  - faults: a fault reruns its row at every corner of the row, so R2, R5, R6 and R7 now aim at own
+    rows that hold their figure at the one corner where the review's fault shows (R2, R5, R6 at
+    ss_cold; R7 at ff_cold, where the undelayed clear comes closest to the capture); in the spec
+    these rows share the runs of the rows they repeat. R1 aims at a planted input on the trim bench
+    (below) at tt, instead of 50 offset runs.
+- Budget: the spec's runs add up to about 540 CPU-minutes after these changes, about 67 minutes on 8
+  cores even with every core busy throughout, and the faults to about 90 more. The 60-minute budget
+  is therefore out of reach without fewer runs in the locked rows or cheaper circuits (pending row
+  ci-time).
+
+### Fourth measurement (CI run of 78923b9, 2026-12-21)
+`bash .ci/run` on a clean clone of 78923b9 with an empty HOME, 8 cores. For its first 80 minutes it
+had the machine to itself (the pair's sign-off beside the channel's, as `make test` runs them); after
+that, scratch runs of the later changes shared the machine, and its five calshort runs (then at
+reltol 1e-5) were stopped after 24 to 32 minutes, since the committed bench runs at 1e-4. Minutes a
+bench, each run's folder from its first to its last file, summed (a wall time: inflated where more
+processes ran than cores, up to 16 in the first hour because tone runs four ngspice processes and
+model and cosim two):
+
+| bench | runs | minutes summed | longest run | started (minutes into the spec check) |
+|---|---|---|---|---|
+| offset | 50 | 238 | ff_cold sample 2, 6.2 | 0 |
+| conversion | 8 | 185 | ff_cold at 25 MS/s, 52.9 (in the shared part) | 0 (20 MS/s), 60 (25 MS/s) |
+| model | 5 | 101 | ff_cold, 34.4 | 35 |
+| trim | 5 | 65 | ff_cold, 14.7 | 50 |
+| comparator | 5 | 52 | ff_cold, 11.2 | 74 |
+| tone | 1 (four processes) | 34 | 34 | 38 |
+| cosim | 1 (two processes) | timed out after its 100 minutes | | 38 |
+| sampler | 5 | 16 | ff_hot, 3.8 | 34 |
+| flow | 1 | 9 | 9 | 72 |
+| cdac, noise, logic | 50, 5, 1 | 51 (in the shared part), 1, 1 | | 94, 93, 38 |
+
+- The spec check took 8260 s and ended in the error of the locked trim_range row (below); its
+  co-simulation timed out, so cal_time_cosim has no figure from it. Every other row's figure is in
+  its values.csv, and the README and the datasheet quote them.
+- Its faults check then judged no fault ("spec does not run without the fault either"), because the
+  spec check had ended in an error; the faults' runs themselves ran, and their figures are quoted in
+  the review table as figures, not as catches. The whole run took 179 minutes with the scratch runs
+  beside it, exit 2.
+- What it shows: signoff starts the runs in the order of the rows, the locked rows first, so the
+  co-simulation, the longest single run, starts only once the 50 offset runs have started (37.6
+  minutes in), and the 25 MS/s conversions and calshort last. The pair's sign-off held three cores
+  for the first 30 minutes and timed out there (its pair bench at the 30-minute default).
+- After it: calshort at reltol 1e-4; the faults' conversion rows on records of 8 conversions, R1's
+  row at tt; the pair bench 90 minutes and the pair's sign-off at nice 10; the model bench 75
+  minutes. These were not run as a whole CI.
+
+### bypass in the channel benches (a check)
+- tt, 6 periods of the conversion deck at 25 MS/s, the two decks side by side: 113.5 s of analysis
+  without bypass, 89.2 s with it, the same number of time points (2630 and 2628) and iterations; the
+  same five codes.
+- ss_cold, the whole conversion bench at 25 MS/s (`signoff sim ... conversion --corner ss_cold --at
+  tperiod=40n`, a clean copy with bypass beside the tree without): 32 of 32 done and 0 wrong in both,
+  t_conv_ns 24.010 against 24.026, worst code 0.570 against 0.573 LSB from the fitted line, power
+  0.3269 against 0.3270 mW, the plates' common mode equal to 0.1 mV; 11.1 against 13.5 minutes.
+  The comparators' fires moved by 0.7 ps at the median and by up to 90 ps after a decision near zero
+  (the next fire follows the regeneration time), and the residue at a fire moved by up to 0.47 mV
+  where the plates were still settling after such a shifted fire.
+
+### calshort's tolerances (a check)
+The same calshort deck at tt (trims at the search's codes, 3 warm-up periods, 3 conversions at 20
+MS/s), three settings, ngspice alone:
+
+| options | plate_diff_uv | t_cal_ns | minutes |
+|---|---|---|---|
+| reltol 1e-5, vntol 10 nV, abstol 0.01 pA (before) | 10.667 | 15.48 | about 16 |
+| reltol 1e-5 (now) | 10.671 | 15.480 | 10.6 |
+| reltol 1e-5 and bypass | 10.750 | 15.480 | 10.3 |
+| reltol 1e-4 | 9.280 | 15.480 | 5.0 |
+
+The bench first kept reltol 1e-5 with the default vntol and abstol. The CI run of 78923b9 then showed
+calshort's five runs, which signoff starts late, as the spec check's tail (about 21 CPU-minutes a
+corner at 1e-5), so the bench now runs at reltol 1e-4, as the sampler bench: 1.4 uV lower at tt
+against a 50 uV limit, the same decision times, half the time. Bypass gains little at 1e-5 and is
+left out.
+
+### R1's test: a planted input on the trim bench
+- The fault r1_no_half_step (the biasn unit on xn removed) was aimed at residual_rounding, which sees
+  a truncating search only in the samples whose offset lies in the upper part of a step, over 50
+  offset runs. The trim bench now plants the input: after the 64-code table it runs the search (no
+  noise) with comparator A's input held 0.75 of a step above Vos(20) and B's above Vos(43). A
+  rounding search ends a quarter step away, on code 21 and 44; a truncating one three quarters away,
+  on 20 and 43. Own row rounding_planted, at most 0.5 steps at every corner.
+- tt (`signoff sim ... trim --corner tt`): 0.250 steps, codes 21 and 44. The same on a patched copy
+  with the R1 fault: 0.750 steps, codes 20 and 43, so the row fails with the fault at 0.25 steps
+  beyond its limit.
+
+### calshort held no full-scale sample at 20 MS/s: plate_difference missed at ss_cold (attempt 9)
+- Symptom (`signoff sim ... calshort --corner tt,ss_cold`, the record at both rates): plate_diff_uv
+  62.86 at ss_cold (limit 50), at the first fire of the last 25 MS/s conversion; tt 10.67. The first
+  fire's difference follows the held sample: -17.3, +1.6 and -6.9 uV for samples of -0.286, +0.177
+  and -0.062 V at 20 MS/s, +25.4 and -62.9 uV for +0.462 and -0.597 V at 25 MS/s. The later fires of
+  every conversion read -5 to -9.5 uV whatever the sample.
+- Cause: the bench's tone (M = 15 of 32 at 20 MS/s, phase 20 degrees) put samples of at most 0.29 V
+  on the three measured 20 MS/s conversions, so the row never saw a full-scale sample there; the
+  25 MS/s conversions, sampled at other phases, did. With the short closed from the sampling edge,
+  the plates' difference decays with a tail of about 0.5 ns at ss_cold, and the first fire comes 4.8
+  ns after the sampling edge (twelve delay units): about 100 ppm of the sample is left.
+- Fix, bench: the tone now puts a sample within 0.13 V of full scale, of each sign, on the
+  conversions measured at both rates (M = 17, phase 170 degrees: 0.569, -0.595, 0.598 V at 20 MS/s,
+  -0.579, 0.588, -0.468 V at 25 MS/s).
+- Fix, attempt 9 of plate_difference (spice/dunsar_sar.spice): the first fire in cal waits sixteen
+  delay units instead of twelve, about 1.1 ns more at ss_cold, which leaves about a tenth of the
+  difference; decision 5 in cal moves about as much later (21.6 ns at ss_cold and 22.9 ns at ss_hot
+  before, against 27.5 ns at 25 MS/s).
+- After (`signoff sim signoff/dunsar.toml calshort -j 5`, all five corners, the new tone, 107
+  CPU-minutes): plate_diff_uv 10.69 tt, 11.64 ss_cold, 7.70 ss_hot, 16.38 ff_cold, 13.42 ff_hot; at
+  ss_cold the first fire now comes 6.13 ns after the sampling edge and reads -11.6 to +3.1 uV for
+  samples of +-0.6 V; the largest figure, ff_cold's, is the fourth fire's fixed -15 to -16 uV, which
+  does not follow the sample. Every calibration conversion done at both rates; decision 5 at 16.5 tt,
+  23.0 ss_cold, 24.5 ss_hot, 11.9 ff_cold, 13.7 ff_hot ns after the sampling edge, the same at both
+  rates, 3.0 ns before the rising clk at 25 MS/s at ss_hot.
+- The same at reltol 1e-4, as committed (`signoff sim signoff/dunsar.toml calshort -j 5`, beside the
+  CI run of 78923b9): plate_diff_uv 9.53 tt, 11.06 ss_cold, 7.25 ss_hot, 15.66 ff_cold, 12.36 ff_hot;
+  decision 5 at 16.52, 22.93, 24.46, 11.95 and 13.74 ns; every calibration conversion done at both
+  rates; the plates' common mode inside the offset bench's table at every corner.
+
+### The R7 patch no longer applied
+Found on checking every fault patch against the sources (`patch -p1 --dry-run`): the R7 patch's
+context still held the comment "clr fans out to nine bit cells", which the five-decision
+calibration conversion changed to five, so the patch failed to apply and the fault could not run.
+Regenerated against the present SAR; the other six apply (R2 and R6 with an offset of a few lines).
+
+### make offset-50: 50 samples at ff_hot
+The offset bench at ff_hot, the corner with the largest trim step, with 50 mismatch samples (the
+command of `make offset-50`, run with -j 3 into a scratch folder, 2026-12-21, the common-mode table
+as committed; 148 CPU-minutes): residual_offset at most 0.969 mV (sample 26, comparator B, code 38,
+rounding 0.665 steps, 0.834 and 0.969 mV at the two conversion common modes), met against 1.2 mV;
+the next two 0.918 mV (sample 38) and 0.856 mV (sample 37). residual_rounding at most 0.754 steps
+(sample 37) against 0.85. Offset before trim 1.75 to 18.31 mV, drift to -40 C 0.19 to 2.64 mV, noise
+estimate 325 to 341 uV rms. The 22 samples run earlier with the stale table had read 1.363 mV
+(sample 2); sample 2 now reads 0.436 mV.
+
+### cm_table_conv_20 missed at tt (CI run of 78923b9)
+- Symptom: the tt conversion at 20 MS/s put the plates' common mode at 0.8763 to 0.8834 V at the
+  fires, below the offset bench's table (0.8785 to 0.884 V, less its 0.5 mV tolerance); at 25 MS/s
+  0.8797 to 0.8834 V, inside.
+- Cause: the table's tt entry had been set from the 25 MS/s run alone.
+- Fix: the tt entry now spans 0.876 to 0.884 V. The offset bench at tt with it (10 samples, signoff
+  sim): residual at most 0.813 mV (sample 2, as before), rounding at most 0.717 steps.
+
+### The locked trim_range row stops the spec check (tool)
+- Symptom (the landing CI run of 0e679bf): "error run: signoff itself failed (OSError(36, 'File name
+  too long'))", and only 10 items in the spec check.
+- Cause: signoff reads each entry of a row's out_of_reach as the path of a record file (`signoff help
+  spec`: "out_of_reach = [three attempts' records]"). The locked trim_range row lists the records'
+  texts; the first is 331 characters, too long for a file name, and the exception ends the spec check
+  at that row, so no row after it in the configuration is judged (the faults check is not affected).
+  A shorter text would fail as "there is no file".
+- Confirmed by the CI run of 78923b9: its spec.traceback ends in pathlib's stat of the project's root
+  joined with that entry's text.
+- Not mended here: only the lead edits the lock. The three attempts' records are now files that
+  the row can name: doc/out_of_reach/trim_range_attempt_2.md, -3.md and -4.md. Until the lock
+  names them, the spec check ends in an error and CI fails; every row's figure is still written to
+  the spec check's values.csv and table.md before the rows are judged.
+
+### The offset bench's vote counts after the five-decision calibration conversion
+Found on reading the change again: benches/offsetlib.py still voted A 15 and 25, B 11 and 19 a bit and
+A 25, B 19 a rounding phase, where dunsar_digital now counts A 17 and 29, B 11 and 19, and A 15, B 10 a
+phase. Fixed to the logic's counts. Every offset figure quoted above for 2026-12-21 ran with the
+old counts; the same two tt samples with the new counts (`signoff sim ... offset --corner tt
+--samples 2`, build/votes) end at the same codes, residual at most 0.813 mV, rounding at most 0.396
+steps.
+
+### The search's last decision was never taken in the benches (offset, trim, calshort)
+- Symptom (found while the offset bench's votes were split in two runs, 2026-12-21): every offset,
+  trim and calshort log of the CI run of 78923b9 holds "Warning from checkvalid: vector fpa is not
+  available or has zero length", and the same for fpb, once a run. In its 50 offset runs the code
+  after the last decision equals the code after the six bits for all 100 comparators.
+- Cause: a vector that `let` makes after a `tran` belongs to that transient's plot, and the next
+  `destroy all` deletes it. The upper phase's counts (fp, fn) were made after its transient and
+  deleted before the lower phase; ngspice only warns of the lost vector and takes the `if` as
+  false, so the bench kept c every time. offsetlib's runner did not look for the warning, and
+  signoff never sees a command bench's ngspice log.
+- Fix: `search` makes every count in the const plot before its first transient, and offsetlib's
+  runner voids a run whose log holds "checkvalid" or "no such variable". No other bench log of that
+  run holds either warning. The logic itself (rtl/dunsar_digital.sv) was never affected, and the
+  co-simulation runs it.
+- What it changes: every offset, rounding and calshort figure quoted before this change (the CI run
+  of 78923b9, make offset-50) comes from the six-bit search alone, without the last decision of
+  design review D4.
+  make offset-50 on 9d2fe9c (ff_hot, 50 samples, after its CI run): residual at most 0.961 mV
+  (0.969 before the mend), rounding at most 0.751 steps (0.754), one comparator moved a code up by
+  the last decision; 85.7 CPU-minutes for the 50 samples.
+  In the CI run of 9d2fe9c, with the mend, the last decision moved 2 of the 100 comparators a code up;
+  residual_offset was at most 0.809 mV and residual_rounding at most 0.719 steps, and calshort's
+  search still ended at A 30, B 30 at every corner.
+
+### Cost of the sign-off: the landing CI run of dbad355 timed out
+- Symptom: the landing CI run of dbad355 reached CI's 7200 s while the spec check was still running.
+- Cause: what each run costs, measured on 2026-12-21 with `signoff sim` at one corner (user
+  CPU-minutes of the run's processes, with 8 to 12 processes on the 8 cores):
+
+| bench, corner | CPU-minutes |
+|---|---|
+| offset, a sample, ff_cold | 4.2 |
+| trim, ff_cold | 11.3 |
+| comparator, ff_cold | 9.7 |
+| calshort, tt / ff_cold | 11.0 / 11.9 |
+| conversion at 25 MS/s, tt (the 32-conversion run and the 8-conversion run of the faults' rows) | 18.2 |
+| the same at ff_cold | 48.8 |
+| model (16 conversions, beside them the sampler fit), ff_cold | 30.6 |
+| sampler, ff_cold | 2.8 |
+| cdac, a sample, ss_cold | 0.5 |
+
+  A channel period costs 2.7 times as much at ff_cold as at tt (6 periods of the 25 MS/s deck:
+  354 against 168 CPU-seconds, 1.42 times the time points), and not because of the operating point
+  that gmin stepping finds there (the logic at mid-rail): the same run from `uic` costs as much.
+  The co-simulation is the longest single run, one ngspice process for its 85 periods, and it
+  starts only once the 63 runs of the rows before it have started (two 20 MS/s conversions, 50
+  offset runs, 5 sampler and 5 model runs, the logic bench); in the CI run of 78923b9 it started
+  37.6 minutes in and timed out at its 100 minutes.
+- Fix, none of it in a circuit:
+  - offset: a bit's votes in two runs (the first holds a majority of each comparator's count, the
+    second runs only when a comparator has none yet), and the step cap of the pair's decks at 40 ps
+    in place of 20 ps (below). At ff_cold the two-part votes alone took 2.95 CPU-minutes a sample in
+    place of 4.2 (samples 1 and 2, the same codes and figures); at tt both changes together took
+    1.7 in place of about 2.5 (samples 1 and 2, the same codes, residuals within 40 uV of the CI run
+    of 78923b9).
+  - trim: the same step cap, 8.5 in place of 11.3 CPU-minutes at ff_cold, trim_step 1.0635 mV at
+    both.
+  - model: the transistor conversion on 8 conversions (M = 3) in place of 16, and the bench's
+    ngspice runs one after another, so that it holds one core: at tt 12.6 CPU-minutes, sndr_db
+    49.025 against 49.050 with 16 conversions, t_decision9_ns 17.196 against 17.186.
+  - faults: R3 on an own row `cdac_dnl_ff_hot` (10 samples at ff_hot, where one MIM per half gave
+    0.88 to 0.91 LSB in every sample) and R4 on `both_high_ss_cold` (the review's worst corner), in
+    place of all five corners.
+- The step cap of the pair's decks, four bisections at ff_cold (codes 32 and 26, then 27 and 13,
+  14 halvings each), against 5 ps: at 10 ps the trip points moved by up to 67 uV, at 20 ps by up to
+  78 uV and at 40 ps by up to 41 uV, with 36, 24 and 18 CPU-seconds against 59. 40 ps is no less
+  accurate than 20 ps here.
+
+### The offset bench's bisections read a first decision (open)
+- Seen while the step cap was checked: each bisection step of benches/offsetlib.py is a transient
+  of its own from the operating point, so A's and B's decisions there are the first after a clock
+  held low, which trips higher than a clocked decision (the comparator bench notes about 0.09 mV
+  at tt). The same bisection at ff_cold reading the third decision of three at the same input in
+  place of the first gave trip points 63 uV (A) and 37 uV (B) lower (one draw, outside signoff, so
+  not one of the bench's samples).
+- The votes of the search are clocked decisions (one is discarded after each change of code), so
+  the search settles on the clocked trip point, and the residual, rounding and drift figures carry
+  this bias of a few tens of microvolts toward positive Vos.
+- Left as it is for now: reading the second decision of each step makes every bisection transient
+  twice as long, about 40 % more for the offset bench. residual_offset reads at most about 0.8 mV
+  in 10 samples a corner, 0.4 mV inside its limit, several times the bias.
+
+### Fifth measurement (CI run of 9d2fe9c, 2026-12-21)
+`bash .ci/run` on a clean clone of 9d2fe9c with an empty HOME and the lock beside it, 8 cores. Beside it
+ran only short scratch runs (about 15 CPU-minutes, one or two processes, between 80 and 100 minutes
+in) and, from 112 minutes in, a co-simulation on one core. Minutes a
+bench, each run's folder from its first to its last file, summed (wall time, up to 15 processes on
+the 8 cores while the model, the tone and the co-simulation ran together):
+
+| bench | runs | minutes summed | longest run | started (minutes into the spec check) |
+|---|---|---|---|---|
+| conversion | 10 | 176 | ff_cold at 25 MS/s, 43.7 | 0 (20 MS/s), 44.6 (25 MS/s), 83 (8-conversion records) |
+| model | 5 | 111 | ff_cold, 30.6 | 15.6 |
+| offset | 50 | 97 | ff_cold sample 8, 2.5 | 0 |
+| calshort | 5 | 66 | ff_cold, 13.9 | 60.5 |
+| comparator | 5 | 49 | ff_cold, 10.8 | 51.3 |
+| trim | 5 | 42 | ff_cold, 9.8 | 35.7 |
+| tone (four processes) | 1 | 32 | 32 | 19.1 |
+| cdac | 50 | 29 | 0.7 | 71.9 |
+| sampler | 5 | 16 | 3.3 | 15.3 |
+| flow | 1 | 9 | 9 | 49.9 |
+| cosim (two processes) | 1 | timed out at its 100 minutes (77 CPU-minutes by then); its known-offset run took 18.3 | | 18.7 |
+| noise, logic | 5, 1 | 1, 0.5 | | 71, 18.6 |
+
+- The offset runs ended 17.4 minutes in (37.6 in the CI run of 78923b9), so the co-simulation
+  started at 18.7 minutes. Every run but the co-simulation had ended 95.5 minutes in; the spec
+  check took 7126 s, ended by the co-simulation's time-out and then the error of the locked
+  trim_range row.
+- The co-simulation is the longest run by far: one ngspice process, 85 periods, of which 67 are in
+  cal, where each fire decides at its trip point and regenerates slowly. It had 77 CPU-minutes
+  after its 100 minutes and had not ended, while the 25 MS/s run at ff_cold, the next longest,
+  took 43.7. With it, the channel's sign-off cannot end inside 120 minutes from where signoff starts
+  it (after the 63 runs of the rows before it).
+- The pair's sign-off (at nice 10 beside the channel's) timed out on its pair bench at all three
+  corners after 90 minutes: at a lower priority it got almost no core while the channel's runs
+  held all eight. The same bench on the same clone afterwards took 52 CPU-minutes for its three
+  corners (18.6 minutes on three cores) and gave the figures of before (1.136 ns at ss_cold). It
+  now runs at the channel's priority.
+- Why a channel period costs more at ff_cold (three periods of the 25 MS/s deck, time points kept,
+  scratch runs): during the conversions ff_cold takes 339 time points against 177 at ff_hot
+  (median step 42 against 83 ps), while the track and the idle part after done sit at the 100 ps
+  limit at both. Gear integration took 13 % less time at ff_cold with more points (2411 against
+  2018); not adopted, since the channel benches' decisions were checked only with the trapezoidal
+  rule.
+- The co-simulation alone at tt on a copy with a 200-minute time-out (signoff sim after the CI run,
+  nothing else on its core for most of it) took 89.4 minutes and 98 CPU-minutes for its two
+  processes, and gave cal_time_us 3.200 (62 conversions of search), trims A 35 and B 27, residuals
+  +0.150 and -0.194 mV with cal low, and 19 of 19 conversions done with none wrong after release.
+- What makes a co-simulation period dear is still to be found: seven periods of the known-offset
+  deck (the logic held in reset, cal low) took 196 CPU-seconds, and the same deck with cal high
+  and the trims at 32 (calibration conversions at inputs several millivolts from the trip points)
+  184, about 25 seconds a period either way (scratch runs, tt), while the co-simulation itself
+  needs more than 55 seconds a period (98 CPU-minutes for its 85 periods and the known-offset
+  run's 24). Left are the
+  decisions within microvolts of the trip point late in the search and the logic's events on the
+  analog time steps.
+- Of the 100 comparators of the offset runs, 2 took the last decision (B at ff_cold sample 4, 28 to
+  29; B at ss_hot sample 5, 27 to 28); 63 of the 300 bits' votes needed their second run.
