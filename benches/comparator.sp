@@ -91,7 +91,9 @@ bbh bh 0 v = (min(v(ap1), v(an1)) > {vdd}/2 ? 1 : 0) + (min(v(bp1), v(bn1)) > {v
 + + (min(v(ap3), v(an3)) > {vdd}/2 ? 1 : 0) + (min(v(bp3), v(bn3)) > {vdd}/2 ? 1 : 0)
 bboth both 0 v = max(max(max(min(v(ap1), v(an1)), min(v(bp1), v(bn1))), max(min(v(ap2), v(an2)), min(v(bp2), v(bn2)))),
 + max(min(v(ap3), v(an3)), min(v(bp3), v(bn3))))
-.tran 5p 45.5n
+* step limit 20 ps (the 5 ps that the print step set by default cost four times as much; at ss_cold
+* the same trip points within 1 uV and the same decisions, design notes)
+.tran 5p 45.5n 0 20p
 .save v(vdd) v(clka) v(clkb) v(ra1) v(rb1) v(ra2) v(rb2) v(ra3) v(rb3) v(bh) v(both)
 + v(ap1) v(an1) v(bp1) v(bn1) v(ap2) v(an2) v(bp2) v(bn2) v(ap3) v(an3) v(bp3) v(bn3)
 .control
@@ -119,7 +121,7 @@ repeat 8
   alter vb1 dc = $&sb_1
   alter vb2 dc = $&sb_2
   alter vb3 dc = $&sb_3
-  tran 5p 15.45n
+  tran 5p 15.45n 0 20p
   meas tran pa1 find v(ap1) at=12.9n
   meas tran na1 find v(an1) at=12.9n
   meas tran pa2 find v(ap2) at=12.9n

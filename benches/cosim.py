@@ -66,6 +66,9 @@ OVERLAP_MAX = 0.2e-3       # residues called either way may overlap by this much
 IN_NODES = ["drst", "drecal", "dclk", "ddone"] + [f"dd{k}" for k in range(8, -1, -1)]
 OUT_NODES = (["qcal", "qbiasn", "qbiasp", "qcaldone", "qvalid"] + [f"qta{k}" for k in range(5, -1, -1)]
              + [f"qtb{k}" for k in range(5, -1, -1)] + [f"qc{k}" for k in range(7, -1, -1)])
+# Bridge back to analog only what the channel and this bench read: a bridged output that toggles
+# every conversion (code, code_valid) cuts the analog time step at each change (design notes).
+BRIDGED = [n for n in OUT_NODES if n != "qvalid" and not n.startswith("qc") or n in ("qcal", "qcaldone")]
 SAVED = (["clk", "rst", "xdut.topp", "xdut.topn", "xdut.clk_a", "xdut.clk_b", "xdut.a_p", "xdut.a_n",
           "xdut.b_p", "xdut.b_n", "done"] + [f"d{k}" for k in range(8, -1, -1)]
          + ["qcal", "qcaldone"] + [f"qta{k}" for k in range(5, -1, -1)] + [f"qtb{k}" for k in range(5, -1, -1)])
@@ -149,7 +152,7 @@ def deck(kind: str, hdr: Path, logic: Path, code: int = 0) -> tuple[str, float]:
              ".model adcb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
              f"adig [{' '.join(IN_NODES)}] [{' '.join(n + '_d' for n in OUT_NODES)}] dlogic",
              f'.model dlogic d_cosim simulation="ivlng" sim_args=["{logic}"]',
-             f"adac [{' '.join(n + '_d' for n in OUT_NODES)}] [{' '.join(OUT_NODES)}] dacb",
+             f"adac [{' '.join(n + '_d' for n in BRIDGED)}] [{' '.join(BRIDGED)}] dacb",
              ".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)"]
     # what drives the channel's cal, bias and trim pins: the logic, or fixed sources
     # (B sources: at the operating point, time = 0, they hold the pins low, the logic's reset state; a

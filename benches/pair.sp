@@ -51,7 +51,8 @@ xra5 rdy_a vdd ra5 vdd 0 dunsar_nand2
 xrb1 rdy_b rb1 vdd 0 dunsar_delay
 xrb5 rdy_b vdd rb5 vdd 0 dunsar_nand2
 
-.tran 5p 35.5n
+* step limit 20 ps, as the comparator bench (design notes)
+.tran 5p 35.5n 0 20p
 .save v(vdd) v(clk_a) v(clk_b) v(rdy_a) v(rdy_b) v(a_p) v(a_n) v(b_p) v(b_n)
 .control
 set num_threads=1
@@ -69,7 +70,7 @@ repeat 12
   let sb_m = (sb_lo + sb_hi) / 2
   alter vda dc = $&sa_m
   alter vdb dc = $&sb_m
-  tran 5p 15.45n
+  tran 5p 15.45n 0 20p
   meas tran pa find v(a_p) at=12.9n
   meas tran na find v(a_n) at=12.9n
   meas tran pb find v(b_p) at=15.4n
@@ -100,7 +101,7 @@ let s_v = trip_a + 100u
 alter vda dc = $&s_v
 let s_v = trip_b + 100u
 alter vdb dc = $&s_v
-tran 5p 35.5n
+tran 5p 35.5n 0 20p
 let vh = v(vdd)[0] / 2
 let tr = 0
 let wrong = 0
@@ -144,7 +145,7 @@ let sl_hi = trip_a + 5u
 repeat 6
   let sl_m = (sl_lo + sl_hi) / 2
   alter vda dc = $&sl_m
-  tran 5p 14.5n
+  tran 5p 14.5n 0 20p
   meas tran pa find v(a_p) at=14.45n
   meas tran na find v(a_n) at=14.45n
   if pa gt na
@@ -158,7 +159,7 @@ let trip_l = (sl_lo + sl_hi) / 2
 let s_okl = s_ok and (trip_l gt (trip_a - 4.8u)) and (trip_l lt (trip_a + 4.8u))
 let s_v = trip_l + 1u
 alter vda dc = $&s_v
-tran 5p 14.5n
+tran 5p 14.5n 0 20p
 let vh = v(vdd)[0] / 2
 meas tran pa find v(a_p) at=14.45n
 meas tran na find v(a_n) at=14.45n
