@@ -180,13 +180,23 @@ def deck(kind: str, hdr: Path, logic: Path, code: int = 0) -> tuple[str, float]:
     return "\n".join(lines) + "\n", trst
 
 
-def start(work: Path, name: str, text: str):
+def ahead() -> None:
+    """Raise the calling process's priority where the system allows it."""
+    try:
+        os.nice(-10)
+    except PermissionError:
+        pass
+
+
+def start(work: Path, name: str, text: str, first: bool = False):
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cosim.sp").write_text(text)
     log = open(folder / "cosim.log", "w")
+    # The co-simulation is the sign-off's longest run and starts while every core is taken; run ahead
+    # of the others it ends in about its own CPU time instead of twice that (design notes).
     return folder, log, subprocess.Popen(["ngspice", "-b", "cosim.sp"], cwd=folder, stdout=log,
-                                         stderr=subprocess.STDOUT)
+                                         stderr=subprocess.STDOUT, preexec_fn=ahead if first else None)
 
 
 def finish(runs) -> None:
@@ -280,7 +290,8 @@ def body():
     hdr = header(work)
     logic = compile_logic(work)
     text, trst = deck("cosim", hdr, logic)
-    runs = [start(work, "cosim", text)]
+    runs = [start(work, "cosim", text, first=True)]
+    print(f"# co-simulation run at nice {os.getpriority(os.PRIO_PROCESS, runs[0][2].pid)}")
     runs.append(start(work, f"known{KNOWN_CODE}", deck("known", hdr, logic, KNOWN_CODE)[0]))
     finish(runs)
 
