@@ -22,24 +22,21 @@ that a start-up calibration search sets. The technique follows Kull et al., ISSC
 
 ## Results
 
-The figures below are from the CI run of 9d2fe9c (`bash .ci/run` on a clean clone with an empty
+The figures below are from the CI run of dd49e31 (`bash .ci/run` on a clean clone with an empty
 HOME, 8 cores, 2026-12-21, with the lock beside the clone) unless a row names another run. In that
 run the comparator pair is drawn and its extraction (capacitance only, fingers merged with their
 mismatch) is simulated wherever a bench holds it. Every other analog block is a schematic, and the
 calibration logic is its RTL (logic bench, co-simulation) and its routed gates (flow). Offset rows
 are the worst of 10 fixed-seed mismatch samples a corner.
 
-That run ended SIGNOFF FAIL, for reasons that no circuit causes. Its co-simulation timed out at 100
-minutes, and signoff's spec check then stopped at the locked row trim_range, whose out_of_reach
-list holds text where signoff expects the paths of record files (pending row
-`lock-trim_range-out_of_reach`). Every row's figure is still written to the run's values.csv. The
-pair's own configuration timed out on its pair bench, which at a lower priority got almost no
-core beside the channel's runs (it now runs at the channel's priority). The whole run took 132
-minutes, more than CI's 120 (design notes, cost of the sign-off). Only `SIGNOFF PASS` is signed off.
+That run ended SIGNOFF OPEN for the channel and for the pair: everything that failed is on the
+pending list (`signoff/pending`), and only `SIGNOFF PASS` is signed off. Its cost against the
+reference run R of the same machine is in the design notes (section "Cost of the sign-off against
+the reference run R").
 
 | row | limit | figure | run |
 |---|---|---|---|
-| conversion_time (nine decisions, 32 conversions, 20 MS/s) | <= 37.5 ns | 23.93 ss_cold, 23.92 ss_hot ns | CI run of 9d2fe9c |
+| conversion_time (nine decisions, 32 conversions, 20 MS/s) | <= 37.5 ns | 23.93 ss_cold, 23.92 ss_hot ns | CI run of dd49e31 |
 | conversion_time_25 (stretch, 25 MS/s) | <= 27.5 ns | 17.31 tt, 23.95 ss_cold, 23.94 ss_hot, 12.78 ff_cold, 14.18 ff_hot ns | the same |
 | power (vdd and vref, 20 MS/s, tt) | <= 0.8 mW | 0.338 mW | the same |
 | conversions_done, code_errors, full_scale (own, 25 MS/s) | 32 of 32; 0 beyond 0.75 LSB; >= 1.2 Vpp | 32 of 32 and 0 wrong at every corner; full scale 1.211 (ff_hot) to 1.235 Vpp (ss_cold) | the same |
@@ -49,23 +46,23 @@ minutes, more than CI's 120 (design notes, cost of the sign-off). Only `SIGNOFF 
 | residual_rounding (own, D4) | <= 0.85 steps | at most 0.719 (tt) | the same |
 | rounding_planted (own, R1) | <= 0.5 steps | 0.25 at every corner | the same |
 | offset at ff_hot, 50 samples (make offset-50) | within 1.2 mV | residual at most 0.961 mV (sample 26), rounding at most 0.751 steps, before 1.75 to 18.31 mV, drift at most 2.69 mV; the last decision moved 1 of the 100 comparators a code up | offset at ff_hot, 50 samples, `signoff sim` on the clone of 9d2fe9c after its CI run, 2026-12-21 |
-| sampler_thd | <= -52 dBc | -84.4 tt, -88.3 ss_cold, -81.2 ss_hot, -78.2 ff_cold, -79.9 ff_hot dBc | CI run of 9d2fe9c |
+| sampler_thd | <= -52 dBc | -84.4 tt, -88.3 ss_cold, -81.2 ss_hot, -78.2 ff_cold, -79.9 ff_hot dBc | CI run of dd49e31 |
 | device_stress (own) | <= 1.98 V | 1.888 tt, 1.945 ss_cold, 1.873 ss_hot, 2.059 ff_cold, 2.043 ff_hot V: missed at ff (pending) | the same |
 | sndr (model, near-Nyquist 1024-sample tone, lowest of 20 draws) | >= 44 dB | 49.03 tt, 49.33 ss_cold, 49.09 ss_hot, 49.12 ff_cold, 48.93 ff_hot dB | the same |
 | sndr_47 (stretch) | >= 47 dB | 48.93 dB (ff_hot) | the same |
 | tone (transistor chain, 128 samples) | >= 44 dB | 49.47 dB | the same |
 | agreement (model against transistors) | <= 2 dB | 0.038 dB | the same |
 | cal_time_logic, logic_failures | <= 8 us; 0 | 4.216 us (worst of 229 cases, up to 30 % of conversions cut); 0 failures | the same |
-| cal_time_cosim | <= 8 us | 3.200 us (62 conversions of search); trims A 35, B 27 against known offsets of -2.39 and +4.17 mV at code 32; residuals with cal low +0.150 (A) and -0.194 mV (B); 19 conversions after release, all done, none wrong. In the CI run the co-simulation timed out at its 100 minutes | `signoff sim signoff/dunsar.toml cosim --corner tt` on a copy with a 200-minute time-out, after the CI run of 9d2fe9c (89.4 minutes, 98 CPU-minutes for its two processes) |
-| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns; 0 | +4.97 ns, +0.13 ns; 0 | CI run of 9d2fe9c |
+| cal_time_cosim | <= 8 us | 3.200 us (62 conversions of search); trims A 35, B 27 against known offsets of -2.40 and +4.17 mV at code 32; residuals with cal low +0.151 (A) and -0.214 mV (B); 19 conversions after release, all done, none wrong | CI run of dd49e31 |
+| flow_setup_slack, flow_hold_slack, flow_drc | >= 0 ns; 0 | +4.97 ns, +0.13 ns; 0 | CI run of dd49e31 |
 | trim_step | <= 1.6 mV | 1.02 tt, 0.70 ss_cold, 0.95 ss_hot, 1.06 ff_cold, 1.22 ff_hot mV | the same |
 | trim_range | >= 50 mV | 31.1 tt, 21.1 ss_cold, 28.9 ss_hot, 31.8 ff_cold, 37.0 ff_hot mV: out of reach (pending) | the same |
 | both_high (own, R4) | 0 ns | 0 ns at every corner | the same |
 | noise_estimate (.noise, an estimate; printed) | none (budget 400 uV) | 284 tt, 229 ss_cold, 320 ss_hot, 249 ff_cold, 340 ff_hot uV rms | the same |
 | cdac_dnl (own, 10 samples) | <= 0.5 LSB | at most 0.043 LSB (ff) | the same |
 | plate_difference, cal_done, cal_done_25 (own, R2 and D1) | <= 50 uV; 3 of 3 at 20 and at 25 MS/s | plates 9.5 tt, 11.1 ss_cold, 7.2 ss_hot, 15.7 ff_cold, 12.4 ff_hot uV with full-scale samples; 3 of 3 done at both rates at every corner | the same |
-| pair_ready, pair_ready_1uv (the pair's own rows, D3) | <= 1.2 ns at 0.1 mV; <= 3.74 ns at 1 uV | not measured in the CI run (the pair bench timed out); 0.767 tt, 1.136 ss_cold, 0.631 ff_hot ns and 1.697 ns at 1 uV, held open while the loads are schematics (pending) | the pair bench of the same clone after the CI run (`signoff sim signoff/comppair.toml pair`, 2026-12-21, 52 CPU-minutes for the three corners) |
-| faults R1, R2, R3, R5, R6 (design review) | each must fail its row | R1 rounding_planted 0.75 steps at tt; R2 233139 uV at ss_cold with the plain short; R3 cdac_dnl 0.858 to 0.913 LSB at ff_hot; R5 6 of 8 codes wrong and R6 4 of 8 conversions done at ss_cold (25 MS/s, 8-conversion records): each beyond its row | the faults' runs in the CI run of 9d2fe9c; signoff's faults check judged none of them ("spec does not run without the fault either"), since the spec check ended in an error |
+| pair_ready, pair_ready_1uv (the pair's own rows, D3) | <= 1.2 ns at 0.1 mV; <= 3.74 ns at 1 uV | 0.769 tt, 1.135 ss_cold, 0.632 ff_hot ns and 1.663 ns at 1 uV (ss_cold), held open while the loads are schematics (pending) | the pair's sign-off in the CI run of dd49e31 |
+| faults R1, R2, R3, R5, R6 (design review) | each must fail its row | R1 rounding_planted 0.75 steps at tt; R2 233139 uV at ss_cold with the plain short; R3 cdac_dnl 0.858 to 0.913 LSB at ff_hot; R5 6 of 8 codes wrong and R6 4 of 8 conversions done at ss_cold (25 MS/s, 8-conversion records): each caught | the faults check of the CI run of dd49e31 |
 | faults R4, R7 | must fail both_high_ss_cold, conversions_done_ff_cold | R4 both_high 0 ns at ss_cold; R7 8 of 8 done and 0 wrong at ff_cold: not caught, listed misses (pending) | the same |
 
 The crossed corners (sf, fs, ff at low supply, ss at high supply, transistors against passives) were
@@ -102,4 +99,4 @@ calibration logic `dunsar_digital`, `tb/` its logic bench, `flow/` its OpenROAD 
 sign-off's decks and commands, `model/` Python (`metrics.py`, the model `dunsar_model.py`) with
 `tests/`, `signoff/` the configurations (`dunsar.toml` the channel, `comppair.toml` the drawn pair,
 `crossed.toml` the crossed corners, run by hand), the locked limits' copy, the faults and `pending`,
-`doc/` the datasheet, its plots and their generators, design notes, the review table and the records of the attempts at trim_range (`doc/out-of-reach/`).
+`doc/` the datasheet, its plots and their generators, design notes, the review table and the records of the attempts at trim_range (`doc/out_of_reach/`, named by the locked row).

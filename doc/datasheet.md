@@ -10,14 +10,13 @@ ISSCC 2014, paper 22.1). Each comparator has a 6-bit capacitive offset trim, whi
 calibration logic `dunsar_digital` sets by a majority-voted binary search with the comparator inputs
 shorted. The sequencer and SAR registers are transistor-level cells.
 
-Every figure below is from one run, named where it is used, most from the CI run of 9d2fe9c (`bash
-.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-21: 132 minutes, exit 2). The
-comparator pair is drawn and its extraction (capacitance only) is simulated wherever a bench holds
-it. Every other block is a schematic, and the calibration logic is its RTL in the logic bench and
-the co-simulation, and its routed gates in the flow. Only `SIGNOFF PASS` of the project's sign-off
-command is signed off. That run ended SIGNOFF FAIL: its co-simulation timed out, signoff's spec check
-stopped at the locked row trim_range, and what else fails is on the pending list (section "Missed
-and open").
+Every figure below is from one run, named where it is used, most from the CI run of dd49e31 (`bash
+.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-21). The comparator pair is drawn and
+its extraction (capacitance only) is simulated wherever a bench holds it. Every other block is a
+schematic, and the calibration logic is its RTL in the logic bench and the co-simulation, and its
+routed gates in the flow. Only `SIGNOFF PASS` of the project's sign-off command is signed off. That
+run ended SIGNOFF OPEN for the channel and for the pair: everything that failed is on the pending
+list (section "Missed and open").
 
 ```
  vinp ─50Ω─┐  ┌──────────┐ topp ┌──────────────┐        ┌──────── comparator pair (drawn) ─┐
@@ -100,25 +99,25 @@ and open").
 
 <!-- tables.py: begin (generated from values.csv; edit doc/tables.py, not this table) -->
 
-Figures of the CI run of 9d2fe9c (bash .ci/run on a clean clone, empty HOME, 8 cores, 2026-12-21; its co-simulation timed out, so that row has no figure here). Each corner shows its figure, or the least and greatest of its fixed-seed
+Figures of CI run of dd49e31 (bash .ci/run on a clean clone, empty HOME, 8 cores, 2026-12-21). Each corner shows its figure, or the least and greatest of its fixed-seed
 mismatch samples. Typical is tt (the median of its samples where the row has them).
 
 | row | limit | samples | tt | ss_cold | ss_hot | ff_cold | ff_hot | least | typical | greatest | netlist |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| cal_time_cosim | <= 8 us | - | 3.2 |  |  |  |  | 3.2 | 3.2 | 3.2 | pair extracted, other blocks schematic, RTL in d_cosim; one mismatch sample |
+| tone | >= 44 dB | - | 49.47 |  |  |  |  | 49.47 | 49.47 | 49.47 | pair extracted, other blocks schematic |
+| agreement | <= 2 dB | - | 0.038 |  |  |  |  | 0.038 | 0.038 | 0.038 | pair extracted, other blocks schematic |
 | conversion_time | <= 37.5 ns | - |  | 23.93 | 23.92 |  |  | 23.92 |  | 23.93 | pair extracted, other blocks schematic |
+| sndr | >= 44 dB | - | 49.02 | 49.33 | 49.09 | 49.12 | 48.93 | 48.93 | 49.02 | 49.33 | model; its short runs: pair extracted, other blocks schematic |
+| sndr_47 | >= 47 (stretch) dB | - | 49.02 | 49.33 | 49.09 | 49.12 | 48.93 | 48.93 | 49.02 | 49.33 | model; its short runs: pair extracted, other blocks schematic |
+| conversion_time_25 | <= 27.5 (stretch) ns | - | 17.3 | 23.95 | 23.94 | 12.78 | 14.18 | 12.78 | 17.3 | 23.95 | pair extracted, other blocks schematic |
 | residual_offset | <= 1.2 mV | 10 | 0.2246 to 0.8086 | 0.0703 to 0.5039 | 0.1699 to 0.6133 | 0.2285 to 0.7695 | 0.1543 to 0.5293 | 0.0703 | 0.5254 | 0.8086 | pair extracted |
 | offset_before | none (printed) mV | 10 | 1.676 to 16.61 | 1.656 to 16.18 | 1.585 to 16.71 | 1.762 to 16.58 | 1.749 to 16.82 | 1.585 | 6.04 | 16.82 | pair extracted |
 | sampler_thd | <= -52 dBc | - | -84.37 | -88.31 | -81.24 | -78.15 | -79.89 | -88.31 | -84.37 | -78.15 | sampler schematic, CDAC load |
-| sndr | >= 44 dB | - | 49.02 | 49.33 | 49.09 | 49.12 | 48.93 | 48.93 | 49.02 | 49.33 | model; its short runs: pair extracted, other blocks schematic |
-| sndr_47 | >= 47 (stretch) dB | - | 49.02 | 49.33 | 49.09 | 49.12 | 48.93 | 48.93 | 49.02 | 49.33 | model; its short runs: pair extracted, other blocks schematic |
 | cal_time_logic | <= 8 us | - | 4.216 |  |  |  |  | 4.216 | 4.216 | 4.216 | RTL (Icarus) |
-| cal_time_cosim | <= 8 us | - |  |  |  |  |  | no figure | | | |
 | power | <= 0.8 mW | - | 0.338 |  |  |  |  | 0.338 | 0.338 | 0.338 | pair extracted, other blocks schematic |
-| tone | >= 44 dB | - | 49.47 |  |  |  |  | 49.47 | 49.47 | 49.47 | pair extracted, other blocks schematic |
-| agreement | <= 2 dB | - | 0.038 |  |  |  |  | 0.038 | 0.038 | 0.038 | pair extracted, other blocks schematic |
 | trim_range | >= 50 mV | - | 31.08 | 21.1 | 28.89 | 31.8 | 37.05 | 21.1 | 31.08 | 37.05 | pair extracted |
 | trim_step | <= 1.6 mV | - | 1.024 | 0.7022 | 0.9463 | 1.063 | 1.22 | 0.7022 | 1.024 | 1.22 | pair extracted |
-| conversion_time_25 | <= 27.5 (stretch) ns | - | 17.3 | 23.95 | 23.94 | 12.78 | 14.18 | 12.78 | 17.3 | 23.95 | pair extracted, other blocks schematic |
 | logic_failures | <= 0 | - | 0 |  |  |  |  | 0 | 0 | 0 | RTL (Icarus) |
 | flow_setup_slack | >= 0 ns | - | 4.972 |  |  |  |  | 4.972 | 4.972 | 4.972 | routed sky130hd gates |
 | flow_hold_slack | >= 0 ns | - | 0.1316 |  |  |  |  | 0.1316 | 0.1316 | 0.1316 | routed sky130hd gates |
@@ -153,7 +152,7 @@ mismatch samples. Typical is tt (the median of its samples where the row has the
 
 | figure | limit or rule | least | typical (tt) | greatest | where the worst is | run |
 |---|---|---|---|---|---|---|
-| sampler device stress (largest gate-source, gate-drain or drain-source voltage) | 1.98 V | 1.873 V (ss_hot) | 1.888 V | 2.059 V (ff_cold) | ff: the bootstrap switch's inverter overshoot at the clock edges; missed, four recorded attempts | CI run of 9d2fe9c, schematic sampler |
+| sampler device stress (largest gate-source, gate-drain or drain-source voltage) | 1.98 V | 1.873 V (ss_hot) | 1.888 V | 2.059 V (ff_cold) | ff: the bootstrap switch's inverter overshoot at the clock edges; missed, four recorded attempts | CI run of dd49e31, schematic sampler |
 | full scale (256 LSB of the fitted line), 25 MS/s | >= 1.2 Vpp | 1.211 Vpp (ff_hot) | 1.225 Vpp | 1.235 Vpp (ss_cold) | ff_hot | same run, pair extracted |
 | comparator input noise (.noise at the start of integration: an estimate) | budget 400 uV rms | 229 uV (ss_cold) | 284 uV | 340 uV (ff_hot) | ff_hot | same run, pair extracted |
 | offset before trim (mean of codes 31 and 32), 10 samples a corner | printed | 1.59 mV | | 16.82 mV (ff_hot) | | same run, pair extracted, mismatch |
@@ -166,32 +165,32 @@ mismatch samples. Typical is tt (the median of its samples where the row has the
 
 ### Recalibration rule (design review L1)
 The trim's millivolts a code follow the input pair's overdrive, so a trim found at one temperature
-drifts with the die's temperature: up to 5.92 mV from -40 to 100 C (ss_cold, CI run of 9d2fe9c),
+drifts with the die's temperature: up to 5.92 mV from -40 to 100 C (ss_cold, CI run of dd49e31),
 0.042 mV a degree at worst. The worst residual right after a calibration is 0.961 mV (ff_hot, 50
 samples, `make offset-50` on 9d2fe9c) against the 1.2 mV limit, which leaves 0.24 mV, about 5 C. Rule: pulse
 `recal` whenever the die temperature has moved by 3 C since the last calibration, or at a fixed
 interval short enough for the system's thermal time constant; a recalibration takes 62 conversions
 (3.2 us), during which `code_valid` is 0.
 
-## Figures of the changes of 2026-12-21
-The README's table of results gives every row with the run that made it. The changes that you will
-notice:
+## Calibration at every corner
+The README's table of results gives every row with the run that made it. What the calibration looks
+like to you:
 - Calibration ends at every corner and at both rates: a conversion in cal makes five decisions and
   done follows decision 5; with the first fire after sixteen delay units, decision 5 comes at most
-  24.5 ns after the sampling edge (ss_hot), 3.0 ns before the rising clk at 25 MS/s.
+  24.5 ns after the sampling edge (ss_hot), 3.0 ns before the rising clk at 25 MS/s. Rows cal_done
+  and cal_done_25 read 3 of 3 conversions done at every corner (CI run of dd49e31).
 - The search's last decision compares the two codes around zero (biasn and biasp), so a trim with a
-  mismatched major carry still rounds. In the CI run of 9d2fe9c it moved 2 of the 100 comparators a
-  code up, and the residual was at most 0.809 mV (tt).
-- The co-simulation of the channel at tt with the calibration logic in the loop releases conversion
-  3.200 us after reset (row cal_time_cosim, at most 8 us), with residuals of +0.150 and -0.194 mV
-  with cal low (`signoff sim` with a 200-minute time-out after the CI run of 9d2fe9c, in which the
-  co-simulation timed out at 100 minutes).
-- The comparator pair was redrawn for regeneration at ss_cold (low-Vt latch, tail 12): clock to
-  ready 1.136 ns at 0.1 mV and 1.697 ns at 1 uV at ss_cold with the channel's loads.
+  mismatched major carry still rounds. The residual after the search is at most 0.809 mV (tt, 10
+  samples a corner, CI run of dd49e31).
+- With the calibration logic in the loop, the channel at tt releases conversion 3.200 us after reset
+  (row cal_time_cosim, at most 8 us), with residuals of +0.151 and -0.214 mV with cal low and 19
+  conversions after release all done and right (CI run of dd49e31).
+- Clock to ready at ss_cold with the channel's loads is 1.135 ns at 0.1 mV and 1.663 ns at 1 uV
+  (the pair's sign-off in the same run).
 
 ## Power and figure of merit
 Power from vdd and vref together at 1.8 V, 27 C, 20 MS/s with a full-scale near-Nyquist tone: 0.338 mW
-(row power, limit 0.8 mW; CI run of 9d2fe9c, pair extracted, other blocks schematic). The calibration
+(row power, limit 0.8 mW; CI run of dd49e31, pair extracted, other blocks schematic). The calibration
 logic's power is not in this figure (its gates switch on every clock; not simulated). With the
 transistor tone's SNDR at tt (49.47 dB, 128 samples, near Nyquist): ENOB = (49.47 - 1.76) / 6.02 = 7.93
 bits, Walden figure of merit P / (2^ENOB fs) = 0.338 mW / (243 x 20 MS/s) = 70 fJ a conversion step;
@@ -210,7 +209,7 @@ lowest SNDR at the worst corner (48.93 dB, ff_hot): ENOB 7.84 bits.
 ![calibration logic, routed](digital-layout.png)
 
 ## Curves
-Made by `doc/plots.py` from the run's folders (`make plots`), CI run of 9d2fe9c:
+Made by `doc/plots.py` from the run's folders (`make plots`), CI run of dd49e31:
 
 ![transistor tone and model spectrum](tone-spectrum.png)
 ![SNDR at each corner](sndr-corners.png)
@@ -218,12 +217,9 @@ Made by `doc/plots.py` from the run's folders (`make plots`), CI run of 9d2fe9c:
 ![one conversion's decisions](decisions.png)
 
 ## Missed and open (signoff/pending)
-- The sign-off itself: the locked row trim_range names its attempts' records as text where signoff
-  reads file paths, so signoff's spec check stops at that row and the channel's sign-off ends in an
-  error until the lock names the record files (doc/out-of-reach/).
-- trim_range (at least 50 mV): out of reach by the specification's lock (analysis and attempts recorded
-  there); 21.1 mV at ss_cold to 37.0 mV at ff_hot with steps of 0.70 and 1.21 mV. The untrimmed
-  offsets (at most 18.3 mV in 100 samples) stay inside the reach.
+- trim_range (at least 50 mV): out of reach by the specification's lock (its analysis and three
+  attempts are recorded in doc/out_of_reach/); 21.1 mV at ss_cold to 37.0 mV at ff_hot with steps of
+  0.70 and 1.22 mV. The untrimmed offsets (at most 18.3 mV in 100 samples) stay inside the reach.
 - device_stress (own row, 1.98 V): 2.059 V at ff_cold and 2.043 V at ff_hot after the fourth attempt,
   which removed the bootstrap's own share; what is left is inverter overshoot above the rail at the
   clock edges (design notes, bootstrap switch).
@@ -231,9 +227,8 @@ Made by `doc/plots.py` from the run's folders (`make plots`), CI run of 9d2fe9c:
   loads, but the loads (bit cells, delay unit, NAND2) are schematics until the SAR is drawn, so the
   pair's sign-off holds both rows open.
 - Faults R4 and R7: the review's tests do not catch them (listed misses).
-- The whole CI run took 132 minutes on 8 cores (CI allows 120, the budget is 60). The co-simulation,
-  one process of 85 periods, timed out at its 100 minutes, so cal_time_cosim has no figure from CI;
-  the pair's sign-off, run beside the channel's, timed out on its pair bench.
+- The sign-off's cost: its longest run, the co-simulation, takes more than twice the reference run
+  (design notes, cost of the sign-off against the reference run R).
 - Not run: the co-simulation at ss_hot and ss_cold (`make cosim-slow`).
 - The crossed corners (run by hand, not signed off): the sampler's stress exceeds 1.98 V at every
   1.98 V crossing; the pair's ready times there were not rerun on the redrawn pair.
