@@ -32,7 +32,8 @@ are the worst of 10 fixed-seed mismatch samples a corner.
 That run ended SIGNOFF OPEN for the channel and for the pair: everything that failed is on the
 pending list (`signoff/pending`), and only `SIGNOFF PASS` is signed off. Its cost against the
 reference run R of the same machine is in the design notes (section "Cost of the sign-off against
-the reference run R").
+the reference run R"). The commit after dd49e31 changes no figure: it runs the co-simulation's
+ngspice at a higher priority, and its own CI run repeated the co-simulation's figures.
 
 | row | limit | figure | run |
 |---|---|---|---|
