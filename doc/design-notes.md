@@ -1825,7 +1825,7 @@ run did. CPU-minutes (user) of each bench's processes, read from /proc every 5 s
   others, so that it gets a whole core from the start. Where the system refuses the raised priority
   the run goes on as it is; the bench prints the priority it ran at.
 
-### Seventh measurement (CI run of 6c7486b, 2026-12-22, not finished when these notes were written)
+### Seventh measurement (CI run of 6c7486b, 2026-12-22)
 `bash .ci/run` on a clean clone of 6c7486b, started while the CI run of dd49e31 was still in its
 faults check and a scratch co-simulation ran beside it for most of its first 75 minutes. The
 co-simulation ran at nice -10 and held a whole core throughout, yet took 99 minutes and more than
@@ -1833,3 +1833,6 @@ co-simulation ran at nice -10 and held a whole core throughout, yet took 99 minu
 trims A 35 and B 27, 19 conversions after release done and right). Its CPU time grew with the load
 beside it rather than fell with the priority, so the raised priority shortens the wait for a core
 but not the work; what makes the periods around the release dear (above) is what must go.
+- The run ended with exit 0, SIGNOFF OPEN for the channel and for the pair, the same rows open and the
+  same faults caught (R4 and R7 listed misses). Spec check 6782 s, faults check 670 s, 125.2 minutes
+  of wall and 784.9 CPU-minutes (26.7 R), both inflated by the runs beside its first 75 minutes.
