@@ -648,3 +648,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -50 0 0 {name=CFN[23:0] W=1.5 L=1.5 MF=1 
 C {devices/lab_pin.sym} 5200 -80 0 0 {name=l451 lab=topn}
 C {devices/lab_pin.sym} 5200 -20 0 0 {name=l452 lab=vss}
 T {24 unit half-caps, N side} 5240 -70 0 0 0.2 0.2 {}
+T {top-plate wiring of the array, estimated (not a device; it goes once the array is drawn and extracted)} 5700 -700 0 0 0.3 0.3 {}
+C {devices/capa.sym} 5700 -380 0 0 {name=CWP m=1 value=40f}
+C {devices/lab_pin.sym} 5700 -410 0 0 {name=l453 lab=topp}
+C {devices/lab_pin.sym} 5700 -350 0 0 {name=l454 lab=vss}
+T {40 fF: 17 met4 row straps over the gaps between units and a spine (design notes)} 5740 -400 0 0 0.2 0.2 {}
+C {devices/capa.sym} 5700 -50 0 0 {name=CWN m=1 value=40f}
+C {devices/lab_pin.sym} 5700 -80 0 0 {name=l455 lab=topn}
+C {devices/lab_pin.sym} 5700 -20 0 0 {name=l456 lab=vss}
+T {40 fF, mirrored} 5740 -70 0 0 0.2 0.2 {}

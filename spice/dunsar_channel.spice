@@ -26,4 +26,10 @@ xsar clk_i cal rdy_a rdy_b a_p a_n b_p b_n clk_a clk_b
 + bn[7] bn[6] bn[5] bn[4] bn[3] bn[2] bn[1] bn[0] short
 + d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] done vdd vss dunsar_sar
 xshort topp topn short vdd vss dunsar_bootsw
+* top-plate routes, estimated
+* The routes from the CDAC array to the pair (40 um), the sampler (25 um) and the short (15 um), met4
+* 0.5 um wide, give about 6 fF a plate (design notes, CDAC top-plate wiring); the array's own wiring
+* is in dunsar_cdac and the pair's in its extraction.
+cwrp topp vss 6f
+cwrn topn vss 6f
 .ends dunsar_channel

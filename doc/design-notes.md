@@ -230,6 +230,38 @@ Runs named `bench, corner`; scratch decks under build/front (not committed).
 - Fixed cap 24 units per side: LSB 4.830 mV (bp[0] step; the MSB step/60 gives 4.830 too), full
   scale 1.2364 Vpp at tt; at ss_cold LSB 4.864 mV, full scale 1.245 Vpp.
 
+### CDAC: top-plate wiring, estimated
+Until the CDAC is drawn, each top plate carries its wiring as an estimate: 40 fF for the array in
+`dunsar_cdac` and 6 fF for the routes in `dunsar_channel`, 46 fF a plate in all, about 3 % of a side
+(the architecture's budget for what drawing adds is 5 %). The pair's own wiring on the plates, about
+21 fF, is in its extraction. The array is taken as the architecture lays it out: 1.5 um units at a
+3.0 um pitch (1.5 um, the 0.84 um capm spacing and room for one bottom-plate route), 17 x 17 sites
+for the step units, the fixed units and spares, the top plates joined by met4. Capacitance from the
+kit's Magic extraction rules for met4 over field: 8.42 aF/um2 of area and 36.68 aF/um of fringe on
+each edge. The top-plate met4 is kept off the bottom-plate routes, so none of it couples to them.
+
+| part | geometry | capacitance |
+|---|---|---|
+| row straps | 17 straps of 51 um, 0.8 um wide; over each unit the strap lies on that unit's own top plate, so only the 434 um over the gaps counts | 34.7 fF |
+| spine | 51 um, 1.0 um wide | 4.2 fF |
+| array, in `dunsar_cdac` (rounded up) | | 40 fF |
+| routes to the pair, the sampler and `short` | 40, 25 and 15 um, 0.5 um wide | 6.2 fF |
+| routes, in `dunsar_channel` | | 6 fF |
+
+The channel's benches (conversion, tone, calshort, model, cosim) carry both parts. The sampler and
+cdac benches and the model bench's sampler fit, which load the plates with the CDAC and 20 fF for
+each comparator, carry the array's 40 fF.
+
+### Full scale below 1.2 Vpp with the top plates' wiring (conversion, every corner)
+- Symptom: with the 46 fF a plate in the schematics and the fixed cap at 24 units, the row
+  full_scale (25 MS/s) read 1.1918 tt, 1.2074 ss_cold, 1.2060 ss_hot, 1.1738 ff_cold and 1.1733 Vpp
+  ff_hot. The 1.2 Vpp tone then clips at its peaks at ff: the samples at +-0.591 V read codes 0
+  and 255, and code_errors read 7 (ff_cold) and 8 (ff_hot) codes up to 2.06 LSB from the fitted
+  line (`signoff sim signoff/dunsar.toml conversion` at the five corners, 2026-12-22).
+- Cause: wiring on a plate divides the DAC's swing at the comparator inputs as the fixed cap does,
+  so the full scale falls in proportion to it. The fixed cap was sized on bare schematics, which left
+  0.9 % at ff (1.211 Vpp at ff_hot), about 11 fF a plate.
+
 ## Logic cells and SAR (dunsar_inv ... dunsar_dff, dunsar_sar)
 Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitcell`, `dunsar_dff`
 (xschem, `cells/`); level `spice/dunsar_sar.spice`.
