@@ -639,15 +639,15 @@ C {devices/lab_pin.sym} 4640 780 0 0 {name=l445 lab=nb0}
 C {devices/lab_pin.sym} 4600 810 0 0 {name=l446 lab=nbp0}
 C {devices/lab_pin.sym} 4640 840 0 0 {name=l447 lab=vss}
 C {devices/lab_pin.sym} 4640 810 0 0 {name=l448 lab=vss}
-T {fixed cap: 24 units per side to vss (sets 1.236 Vpp full scale, sized from the LSB simulation)} 5200 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -380 0 0 {name=CFP[23:0] W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed cap: 13 units per side to vss (full scale 1.236 Vpp at tt and 1.213 at ff_hot with the estimated top-plate wiring)} 5200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -380 0 0 {name=CFP[12:0] W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -410 0 0 {name=l449 lab=topp}
 C {devices/lab_pin.sym} 5200 -350 0 0 {name=l450 lab=vss}
-T {24 unit half-caps, P side} 5240 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -50 0 0 {name=CFN[23:0] W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {13 unit half-caps, P side} 5240 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -50 0 0 {name=CFN[12:0] W=1.5 L=1.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -80 0 0 {name=l451 lab=topn}
 C {devices/lab_pin.sym} 5200 -20 0 0 {name=l452 lab=vss}
-T {24 unit half-caps, N side} 5240 -70 0 0 0.2 0.2 {}
+T {13 unit half-caps, N side} 5240 -70 0 0 0.2 0.2 {}
 T {top-plate wiring of the array, estimated (not a device; it goes once the array is drawn and extracted)} 5700 -700 0 0 0.3 0.3 {}
 C {devices/capa.sym} 5700 -380 0 0 {name=CWP m=1 value=40f}
 C {devices/lab_pin.sym} 5700 -410 0 0 {name=l453 lab=topp}

@@ -120,13 +120,16 @@ def test_read_cdac_counts_units(tmp_path):
             for k, units in enumerate(dm.STEP_UNITS, 1):
                 lines += [f"XC{s}{h}{8 - k}[{i}] {top} {s}{h}{8 - k} sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1"
                           for i in range(units)]
-        lines += [f"XCF{s}[{i}] {top} vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1" for i in range(24)]
+        lines += [f"XCF{s}[{i}] {top} vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=1" for i in range(13)]
+        # the estimated top-plate wiring is a plain capacitor, not a unit
+        lines.append(f"CW{s} {top} vss 40f m=1")
     lines.append(".ends")
     path = tmp_path / "cdac.spice"
     path.write_text("\n".join(lines) + "\n")
     arr = dm.read_cdac(path)
     assert arr.unit_area_um2 == pytest.approx(2.25)
     assert arr.units(("p", "a", 1)) == 60 and arr.units(("n", "b", 8)) == 1
+    assert sum(arr.fixed["p"]) == 13 and sum(arr.fixed["n"]) == 13
     path.write_text("\n".join(lines).replace("XCpa0[0] topp pa0", "XCpa0[0] topp pa1") + "\n")
     with pytest.raises(ValueError):
         dm.read_cdac(path)

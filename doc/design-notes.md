@@ -261,6 +261,27 @@ each comparator, carry the array's 40 fF.
 - Cause: wiring on a plate divides the DAC's swing at the comparator inputs as the fixed cap does,
   so the full scale falls in proportion to it. The fixed cap was sized on bare schematics, which left
   0.9 % at ff (1.211 Vpp at ff_hot), about 11 fF a plate.
+- Fix: the fixed cap cut from 24 to 13 units a side, which puts the full scale at tt back on the
+  architecture's 1.236 Vpp. The count was chosen on a scratch deck of the channel's front end (its
+  clock buffer, the sampler, the CDAC, the extracted pair and `short`, one track at vcm from 50 ohm a
+  side, then each bp[k] and bn[k] raised alone; full scale = 256 LSB, the LSB from the eight steps as
+  in the cdac bench), `signoff sim` at the five corners, 2026-12-22:
+
+| fixed units, wiring a plate | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 24, none | 1.2255 | 1.2362 | 1.2359 | 1.2123 | 1.2117 |
+| 24, 46 fF | 1.1911 | 1.2080 | 1.2077 | 1.1700 | 1.1694 |
+| 13, 46 fF | 1.2363 | 1.2545 | 1.2542 | 1.2136 | 1.2129 |
+| 12, 46 fF | 1.2406 | 1.2589 | 1.2586 | 1.2177 | 1.2171 |
+
+  The deck agrees with the conversion bench's fitted line within 0.1 %. A unit is 4.30 fF at the ff
+  corners, so the 1.1 % left at ff_hot with 13 units holds while the wiring is at most about 13 fF a
+  plate (30 %) above the estimate.
+- Result (conversion, 25 MS/s, `signoff sim` on the change, 2026-12-22): full_scale 1.2361 tt, 1.2132
+  ff_cold, 1.2118 Vpp ff_hot; 32 of 32 done and 0 codes wrong at the three corners (worst 0.511 LSB).
+  tone 49.415 dB with agreement 0.079 dB, sndr (model, tt) 49.018 dB, plate_difference 9.8 uV at tt,
+  cdac_dnl at most 0.041 LSB at tt; device_stress 2.0583 (ff_cold) and 2.0433 V (ff_hot), as before
+  (2.059 and 2.043), so the listed miss did not move.
 
 ## Logic cells and SAR (dunsar_inv ... dunsar_dff, dunsar_sar)
 Cells: `dunsar_inv`, `dunsar_nand2`, `dunsar_nor2`, `dunsar_delay`, `dunsar_bitcell`, `dunsar_dff`
