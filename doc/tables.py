@@ -23,10 +23,11 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 BEGIN = "<!-- tables.py: begin (generated from values.csv; edit doc/tables.py, not this table) -->"
 END = "<!-- tables.py: end -->"
 # what each bench simulates (the comparator pair is drawn: every bench that holds it simulates its extraction)
-NETLIST = {"conversion": "pair extracted, other blocks schematic", "tone": "pair extracted, other blocks schematic",
-           "calshort": "pair extracted, other blocks schematic", "model": "model; its short runs: pair extracted, other blocks schematic",
-           "cosim": "pair extracted, other blocks schematic, RTL in d_cosim; one mismatch sample",
-           "sampler": "sampler schematic, CDAC load", "cdac": "CDAC schematic",
+CHANNEL = "pair extracted, other blocks schematic, 46 fF wiring estimate a top plate"
+NETLIST = {"conversion": CHANNEL, "tone": CHANNEL, "calshort": CHANNEL, "model": f"model; its short runs: {CHANNEL}",
+           "cosim": f"{CHANNEL}, RTL in d_cosim; one mismatch sample",
+           "sampler": "sampler schematic, CDAC load with 40 fF wiring estimate a top plate",
+           "cdac": "CDAC schematic with 40 fF wiring estimate a top plate",
            "offset": "pair extracted", "trim": "pair extracted", "comparator": "pair extracted",
            "noise": "pair extracted", "logic": "RTL (Icarus)", "flow": "routed sky130hd gates"}
 

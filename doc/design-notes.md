@@ -1889,3 +1889,35 @@ but not the work; what makes the periods around the release dear (above) is what
 - The run ended with exit 0, SIGNOFF OPEN for the channel and for the pair, the same rows open and the
   same faults caught (R4 and R7 listed misses). Spec check 6782 s, faults check 670 s, 125.2 minutes
   of wall and 784.9 CPU-minutes (26.7 R), both inflated by the runs beside its first 75 minutes.
+
+### Eighth measurement (CI run of 45446f4, 2026-12-22)
+The reference run R on this machine the same day (a worktree of 99183bc, nothing else running) took
+654.5 s of user and 5.9 s of system time, 10.9 CPU-minutes, and 6.1 minutes of wall: this machine
+ran 2.7 times faster than on 2026-12-21. The budget is therefore 30 R = 327 CPU-minutes, 5 R = 54.5
+minutes of wall and 2 R = 21.8 CPU-minutes for the longest run.
+
+`bash .ci/run` on a clean clone of 45446f4 (the top plates with their estimated wiring, the fixed cap
+at 13 units) with an empty HOME and the lock beside it, nothing else running: exit 0, SIGNOFF OPEN
+for the channel and for the pair. Spec check 1875 s, faults check 201 s; 14446 s of user and 127 s
+of system time, 35.1 minutes of wall. CPU-minutes (user) of each bench's processes, read from /proc
+every 5 s while the run went:
+
+| bench | CPU-minutes | longest process |
+|---|---|---|
+| conversion | 53.1 | 25 MS/s at ff_cold, 11.1 |
+| offset | 31.6 | |
+| tone (four processes) | 29.1 | 6.9 |
+| model | 25.1 | ff_cold's conversion, 5.7 |
+| cosim (two processes) | 21.2 | the co-simulation, 16.4 |
+| calshort | 19.5 | |
+| trim, pair, cdac, sampler, comparator | 10.2, 8.1, 7.1, 4.9, 2.9 | |
+| the faults' runs | 12.3 | |
+
+- The three ratios against R: CPU 22.1 R (budget 30 R), wall 3.2 R (budget 5 R), longest run, the
+  co-simulation, 16.4 CPU-minutes, 1.5 R (budget 2 R): all three inside their budgets.
+- The co-simulation cost 77.2 CPU-minutes (2.6 R) in the CI run of dd49e31. Its fixed-seed
+  mismatch sample is another one in this run: at the same seed the pair's known offsets at code 32
+  are +0.66 and +3.91 mV, against -2.40 and +4.17 before, and the search ends on codes 31 and 28
+  (35 and 27 before). The channel's netlist now has 22 fewer unit caps, each drawing its own
+  mismatch, ahead of the pair, which is the likely reason. Whether the dear periods around the
+  release went with the old sample was not looked at.
