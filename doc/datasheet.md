@@ -16,9 +16,10 @@ its extraction (capacitance only) is simulated wherever a bench holds it. Every 
 schematic, and the calibration logic is its RTL in the logic bench and the co-simulation, and its
 routed gates in the flow. Until the CDAC is drawn, each top plate carries 46 fF of estimated wiring:
 40 fF for the array in the CDAC schematic and 6 fF for the routes to the pair, the sampler and
-`short` in the channel. The channel's figures, full scale among them, include both. Only `SIGNOFF PASS` of the project's sign-off command is signed off. That
-run ended SIGNOFF OPEN for the channel and for the pair: everything that failed is on the pending
-list (section "Missed and open").
+`short` in the channel. The channel's figures, full scale among them, include both. Only
+`SIGNOFF PASS` of the project's sign-off command is signed off. That run ended SIGNOFF OPEN for the
+channel and for the pair: everything that failed is on the pending list (section "Missed and
+open").
 
 ```
  vinp ─50Ω─┐  ┌──────────┐ topp ┌──────────────┐        ┌──────── comparator pair (drawn) ─┐
