@@ -173,7 +173,9 @@ drifts with the die's temperature: up to 5.92 mV from -40 to 100 C (ss_cold, CI 
 samples, `make offset-50` on 9d2fe9c) against the 1.2 mV limit, which leaves 0.24 mV, about 5 C. Rule: pulse
 `recal` whenever the die temperature has moved by 3 C since the last calibration, or at a fixed
 interval short enough for the system's thermal time constant; a recalibration takes 62 conversions
-(3.2 us), during which `code_valid` is 0.
+(3.2 us), during which `code_valid` is 0. The trim drifts with vdd in the same way: with the trim
+held, a move across the supply range takes the residual past the 1.2 mV limit, so also pulse recal
+after the supply has changed since the last calibration.
 
 ## Calibration at every corner
 The README's table of results gives every row with the run that made it. What the calibration looks

@@ -67,3 +67,4 @@ In a conversion's raw decisions, d = 1 is outp = 1 (topp was higher).
 | F5 | the locked row trim_range lists its attempts' records as text in out_of_reach, where signoff reads file paths; signoff's spec check stops with OSError 36 at that row and judges no row after it (the landing CI run of 0e679bf: "signoff itself failed") | the lock now names the three records (doc/out_of_reach/trim_range_attempt_2.md, _3.md, _4.md), one attempt each | mended: the spec check runs whole and prints trim_range as unmet and out of reach (CI run of dd49e31) |
 | F6 | the benches' search never took its last decision (design review D4): the upper phase's vote counts were made in a transient's plot and deleted before the lower phase, ngspice only warned ("vector fpa is not available") and took the `if` as false, so every offset, trim and calshort search kept the six-bit code | the counts made in the const plot before the first transient (`search`, benches/offsetlib.py); offsetlib's runner voids a run whose log holds "checkvalid" or "no such variable" | no such warning in the offset runs at ff_cold and tt, the trim run at tt or calshort at tt (signoff sim, 2026-12-21); the same codes in those four offset samples, R1's planted input still ends a code low with the fault (0.75 steps, trim at tt on a patched copy) and 0.25 without; calshort at tt A 30, B 30, plate_diff_uv 9.534 |
 | F7 | full scale under 1.2 Vpp at tt and ff with estimated top-plate wiring | 46 fF a plate; fixed cap 13 units; rows `full_scale`, `code_errors` | met: 1.212 Vpp at ff_hot, no code wrong (CI run of 45446f4) |
+| F8 | the trim drifts with vdd: with the trim held, a supply move within 1.62 to 1.98 V takes the residual past 1.2 mV | datasheet's recalibration rule: also recal after a supply change | documents only; issue 25's runs, not repeated here |
