@@ -1921,3 +1921,31 @@ every 5 s while the run went:
   (35 and 27 before). The channel's netlist now has 22 fewer unit caps, each drawing its own
   mismatch, ahead of the pair, which is the likely reason. Whether the dear periods around the
   release went with the old sample was not looked at.
+
+### Ninth measurement (CI run of 3902565, 2026-12-23)
+The reference run R on this machine the same day (a worktree of 99183bc, nothing else running) took
+908.9 s of user and 3.5 s of system time, 15.1 CPU-minutes, and 7.7 minutes of wall: this machine
+ran 1.4 times slower than on 2026-12-22. The budget is therefore 30 R = 454 CPU-minutes, 5 R = 76
+minutes of wall and 2 R = 30.3 CPU-minutes for the longest run.
+
+`bash .ci/run` on a clean clone of 3902565 (a change to the datasheet and the review table alone)
+with an empty HOME and the lock beside it, nothing else running: exit 0, SIGNOFF OPEN for the
+channel and for the pair, the same rows open and the same faults caught as in the CI run of 45446f4,
+and the same figures in the channel's values (full_scale, code_errors, tone, agreement,
+cal_time_cosim compared). Spec check 2050 s, faults check 334 s; 16182 s of user and 142 s of system
+time, 40.2 minutes of wall. CPU-minutes (user) of each bench's processes, read from /proc every 5 s
+while the run went:
+
+| bench | CPU-minutes | longest process |
+|---|---|---|
+| conversion | 60.4 | 25 MS/s at ff_cold, 13.4 |
+| offset | 31.9 | |
+| tone (four processes) | 31.0 | 7.4 |
+| model | 27.3 | ff_cold's conversion, 6.3 |
+| calshort | 25.1 | |
+| cosim (two processes) | 22.5 | the co-simulation, 17.4 |
+| trim, pair, cdac, sampler, comparator | 11.4, 8.8, 7.7, 5.2, 3.7 | |
+| the faults' runs | 18.7 | |
+
+- The three ratios against R: CPU 17.8 R (budget 30 R), wall 2.7 R (budget 5 R), longest run, the
+  co-simulation, 17.4 CPU-minutes, 1.1 R (budget 2 R): all three inside their budgets.
