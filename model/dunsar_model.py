@@ -124,7 +124,7 @@ def read_cdac(netlist: str | Path) -> CdacArray:
 
 
 def nominal_cdac() -> CdacArray:
-    """The array as drawn in dunsar_cdac (each unit its own instance, 13 fixed units a side, 1.5 x 1.5 um)."""
+    """The array of the dunsar_cdac schematic (each unit its own instance, 13 fixed units a side, 1.5 x 1.5 um)."""
     halves = {(s, h, k): [1] * STEP_UNITS[k - 1] for s in "pn" for h in "ab" for k in range(1, NSTEP + 1)}
     return CdacArray(halves=halves, fixed={"p": [1] * 13, "n": [1] * 13}, unit_area_um2=2.25)
 

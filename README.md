@@ -34,8 +34,9 @@ include it. Offset rows are the worst of 10 fixed-seed mismatch samples a corner
 That run ended SIGNOFF OPEN for the channel and for the pair: everything that failed is on the
 pending list (`signoff/pending`), and only `SIGNOFF PASS` is signed off. Its cost against the
 reference run R of the same machine is in the design notes (section "Cost of the sign-off against
-the reference run R"). The commit after 45446f4 changes only documents and the reasons in the
-pending list.
+the reference run R"). The commits after 45446f4 change only documents, the reasons in the
+pending list and one docstring; the CI run of 3902565 gave the same full_scale, code_errors, tone,
+agreement and cal_time_cosim (design notes, ninth measurement).
 
 | row | limit | figure | run |
 |---|---|---|---|
